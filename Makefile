@@ -1,0 +1,34 @@
+# Ceral build and sign-off
+
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON ?= python3
+CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml
+CELLS = mim_unit cap_array5
+
+.PHONY: all layouts signoff test clean
+
+all: signoff
+
+# Build every layout and netlist
+layouts: $(foreach cell,$(CELLS),build/stamp/$(cell))
+
+build/stamp/%: layout/%.tcl layout/ceral.tcl
+	@mkdir -p build/stamp
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/stamp/$*.log 2>&1 || { cat build/stamp/$*.log; exit 1; }
+	@touch $@
+
+# Sign off every configuration, then print the open items
+signoff: layouts
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: layouts
+	$(PYTHON) -m pytest -v tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+Design review of the plan
+=========================
+
+This table lists the faults found by reading the architecture and working concrete cases through it
+before any design work, and the fix taken into the design for each, with no limit eased. Findings R1 to R9
+were worked with small ngspice runs on the kit's models and a behavioural SAR model, while cases S1 to S4
+come from a second reading, were worked through on paper without simulation, and are held as open items until the
+parts they touch are built. The last column names the test or run that covers each finding and says
+plainly when that test is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -40 C and 1.62 V a standard-threshold transmission gate at 0.9 V measures about 1 MOhm um, so a
+       4/8 um s2 gate in series with Cx made 2 wrong decisions (54 LSB) in a conversion at 3 pF, and a 4 um
+       reset gate left 69 LSB of the previous sample after 5 us. A settle bench that switched only the MSB at 6
+       pF still passed this design.
+     - high
+     - Reset and s2 are lvt transmission gates or bootstrapped NMOS, sized from their conductance at VCM at ss,
+       -40 C and 1.62 V. The settling budget includes R_s2 in series with Cx.
+     - Settle bench at Cx = 3 pF for the MSB and bit 4, and a two-conversion run (code 1023, then 0) that prints
+       the reset residue, at every corner. Not built yet (release 0.2).
+   * - R2
+     - With a 9.5 um unit the full scale follows the absolute MIM capacitance and is only 5.20 pF at ff (C low),
+       so every Cx above 5.2 pF reads 1023. A sine over 0 to 6 pF clips on 23 percent of its samples and gives
+       ENOB 3.2.
+     - high
+     - A 10.4 um unit (222.6 fF at tt, 194.6 fF at C low), which gives a full scale of 6.23 pF at C low. The sar
+       stimulus is given in pF over 0 to 6 pF at every corner.
+     - The sar command at ff with the stimulus in pF, and a test that Cx = 5.9 pF reads below 1023 at ff. Not
+       built yet (release 0.2).
+   * - R3
+     - The PMOS from ``cxp`` to ``vref`` is off across ``topx`` during conversion, and at ff, 85 C and 1.98 V a
+       1/0.15 um pfet_01v8 leaks 9.5 nA, always into ``topx``, about 0.47 LSB per us. In a SAR model this drift
+       gives a DNL of 4.2 LSB at code 511.
+     - high
+     - Every device that is off across ``topx``, ``topy``, ``cxp`` or ``cxn`` during conversion has L of at
+       least 0.5 um, and driver PMOS at least 0.25 um. The leakage budget of 0.1 LSB in 10.05 us covers every
+       such device.
+     - The sar command measures the drift on the extracted core at each corner and applies it bit by bit, and a
+       test case with drift just past the budget must fail the DNL row. Not built yet (release 0.2).
+   * - R4
+     - Sensor-pin parasitics, junction charge of the sensor switches and charge injection (0.29 LSB from a 4/8
+       um gate at tt) shift every transition by tenths of an LSB. A carry bench that places its points a quarter
+       LSB either side of a prediction from the weights alone then counts a wrong decision at every carry of a
+       linear converter.
+     - high
+     - The carry bench first finds the transistor-level transition at two codes without a major carry (40 to 41
+       and 600 to 601) and corrects the prediction by the line through those offsets. The model takes the
+       sensor-pin parasitics from the extracted netlist, and the limit stays at 0.
+     - Carry bench. The clean core with 10 fF added on each sensor pin must still report 0, and a copy with a
+       carry weight wrong by 1 LSB must report wrong decisions. Not built yet (release 0.2).
+   * - R5
+     - An ngspice transient holds no device noise, so a biased nfet_01v8 or 1 MOhm across 1 fF shows no spread
+       where kT/C is 0.64 to 2 mV. A transient-noise run would report zero, and the ENOB row could not see a
+       comparator at three times its budget (ENOB 8.79 at 1.05 mV rms against 9.98 at zero in a SAR model).
+     - high
+     - The noise comes from a .noise run of the input stage at its integration-phase bias, or from trrandom
+       sources with those densities, against a budget of 0.31 mV rms. The sar command fails when the noise is
+       zero or not a number.
+     - The noise figure compared with the StrongARM hand formula, and a planted 1 mV rms trrandom source at the
+       input recovered within 20 percent. Not built yet (release 0.2).
+   * - R6
+     - The plan gave the ``midx`` parasitic (0.5 Cu, 0.48 LSB) and the MSB error (0.16 percent, 0.8 LSB) the
+       whole 0.8 LSB each, yet both land on code 511 to 512 and add to 1.30 LSB. It also left out the ``midx``
+       to ``topx`` coupling, 31 times as sensitive as a parasitic to ground (0.16 LSB per fF), and 0.19 LSB of
+       unit mismatch at 3 sigma.
+     - high
+     - Each cause has its own share in the DNL table of the Budgets section, with p at most 0.15 Cu, the
+       ``midx`` to ``topx`` coupling at most 0.6 fF net, the MSB group within 0.05 percent, 0.19 LSB for
+       mismatch and 0.1 LSB for leakage. A drawn fringe capacitor of p/31 units between ``midx`` and ``topx``
+       can cancel p instead.
+     - A sar test case with p = 0.5 Cu and the MSB 0.16 percent heavy must give about 1.3 LSB and fail the row,
+       and the array bench on the converter's arrays prints the lower-half attenuation and the coupling at every
+       corner. Neither is built yet (release 0.2). The array bench's weight check exists only for the five-bit
+       primitive array of release 0.1.
+   * - R7
+     - With the old sizing and stimulus, 25 mV of offset is worth 24 LSB at the sine's peak at ss, where only 9
+       codes of headroom were left. ENOB at ss fell to 8.67 at +15 mV and 6.83 at +25 mV, while the sar loop
+       added no offset at all.
+     - medium
+     - The sar loop applies plus and minus 25 mV, the bound of the offset row, and keeps the worse result. The
+       new full scale leaves room, and 6 pF reads 987 at ff.
+     - A sar test case with an offset just past the headroom must fail ENOB. Not built yet (release 0.2).
+   * - R8
+     - Started from the operating point, the X array and the sensor are already charged, so the first period
+       draws 12.6 pC from ``vref`` where the steady state draws 23.4 pC (0.126 uA against 0.234 uA). The old
+       hand estimate of 29 pJ agreed with the flawed bench.
+     - low
+     - The power bench runs two periods and takes the mean over the second only, and the hand calculation starts
+       from the steady-state charge balance (about 42 pJ per conversion).
+     - The power bench's figure compared once with that hand calculation. Not built yet (release 0.2).
+   * - R9a
+     - A DNL routine that treats a code with no transition as a figure it cannot compute would crash on both
+       planted array faults (one unit removed from the MSB group of X, one extra unit in Cs of X), and sign-off
+       counts a crash as no catch.
+     - low
+     - A missing code counts as a DNL of -1.
+     - The two array faults, each to be caught by the DNL row, and the DNL and INL test on weights with a
+       planted error. Not built yet (release 0.2).
+   * - R9b
+     - A settle bench that prints a signed error lets an error that meets the lone maximum of 0.5 LSB only by
+       being negative pass the settling row.
+     - medium
+     - The settle bench prints every error as a magnitude in LSB under ``error_lsb``.
+     - The settle bench itself, with no separate test planned. Not built yet (release 0.2).
+   * - S1
+     - At tt with Cx = 6 pF a conversion ends at code 863 with both top plates near 0.9 V. When S2 opens and
+       every bit returns to 0 within nanoseconds, far faster than the reset switch discharges 7 pF, ``topx``
+       steps by 6.0 pF x 1.8 V / 7.42 pF = 1.46 V to 2.36 V and ``topy`` falls to -0.56 V (2.7 V and -0.9 V at
+       ff). Junctions forward-bias, with a risk of latch-up, and the comparator gates are overstressed, yet the
+       settling row passes and the power bench at 3 pF peaks at only 1.63 V.
+     - high
+     - With S1 on, clear the MSB first, let the top plates settle to VCM, then clear the other bits.
+       The settle bench checks the top-plate extremes at 6 pF and ff.
+     - Top-plate extremes in the settle bench at Cx = 6 pF and ff. Not built yet (release 0.2), held as an open
+       item in the sign-off pending list.
+   * - S2
+     - Cpp and Cpn come only from the extracted core, with no pad, ESD, bond wire or sensor stray. At ff 6 pF
+       reads 987 and the 25 mV offset adds 19 codes, which leaves 17 codes (0.10 pF), so the two pins may have
+       only 0.41 pF to ground together. With 1 pF on each pin every threshold moves by 0.5 pF (82 codes) and the
+       output sticks at 1023 from about 5.7 pF.
+     - high
+     - Specify a maximum stray per sensor pin, add it to every ``cdc_core`` bench and to the behavioural model,
+       and resize Cu so that 6 pF plus the stray and the offset fits at ff.
+     - Every ``cdc_core`` bench and the sar command with the specified stray on each pin, so that 6 pF with the
+       stray and the offset must read below 1023 at ff. Not built yet (release 0.2), held as an open item in the
+       sign-off pending list.
+   * - S3
+     - The DNL budget gives 0.19 LSB to unit mismatch at 3 sigma, but the sar command uses weights measured once
+       on the nominal extracted netlist and the DNL row has no Monte Carlo samples. A nominal 0.75 LSB passes
+       while a 3-sigma part has about 0.94 LSB.
+     - medium
+     - The sar command applies unit mismatch from the kit's model with fixed seeds to the X and Y weights
+       independently, and reports DNL, INL and the matching ENOB at 3 sigma against the unchanged limits.
+     - The sar command with mismatch applied. Not built yet (release 0.2), held as an open item in the sign-off
+       pending list.
+   * - S4
+     - The planned ring check looks for neighbours only around MIM units, and around transistor groups only for
+       a closed tap ring. A pair or mirror generated with zero dummy fingers passes DRC, LVS, the ring check and
+       the offset row.
+     - medium
+     - The ring check requires dummy gates at both ends of every pair and mirror row, and a new fault omits them
+       from both the layout and the netlist, so that LVS still passes and only the ring check can catch it.
+     - The ring check of release 0.1 with the new fault. Not built yet, held as an open item in the sign-off
+       pending list.
