@@ -48,7 +48,7 @@ The two commands are:
 
 | configuration | design | contents |
 |---|---|---|
-| `signoff/primitives.toml` | primitives of release 0.1 | the two drawn cells, the seven cells still to draw, the array bench, the characterisation benches, four faults |
+| `signoff/primitives.toml` | primitives of release 0.1 | the two drawn cells, the seven cells still to draw, the array and unit benches, the characterisation benches, four faults |
 | `signoff/cdc.toml` | converter core of release 0.2 | comparator, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
 | `signoff/vbuf.toml` | VCM buffer of release 0.3 | the two-stage Miller op-amp and its two benches |
 
@@ -58,18 +58,32 @@ The corners and the specification rows are the locked files `signoff/*.limits.to
 
 `benches/array_weights.sp` holds the top plate at VCM (`vdd/2`) by a source, steps each group's bottom plate by 1 V in turn, and takes the charge into the top plate as the group's weight. It prints `unit_ff`, the mean unit weight (the summed weights over 32), and `weight_error_units`, the largest deviation of a group from its binary fraction of the summed weights.
 
+`benches/mim_unit.sp` measures the unit cell the same way and prints `cap_ff`.
+
 ### Results
 
-Figures from `signoff run signoff/primitives.toml` on the extracted netlists.
+Figures from `signoff run signoff/primitives.toml` and `signoff sim signoff/primitives.toml unit`, on the extracted netlists.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | array.weight_error_units | 0.00203 | 0.00180 | 0.00231 | at most 0.02 |
-| array.unit_ff | 232.7 | 263.0 | 204.9 | none |
+| array.unit_ff (fF) | 232.7 | 263.0 | 204.9 | none |
+| unit.cap_ff (fF) | 232.1 | 262.2 | 204.1 | none, stretch row |
 | ceral_cap_array5.area_um2 | 10489 | | | none |
 | ceral_mim_unit.area_um2 | 125.19 | | | none |
 
-The extracted unit is about 10.3 fF above the kit's formula C = ca (w + dw) (l + dw) at every corner (222.6, 252.7 and 194.6 fF), because Magic adds the met3-to-met4 overlap under the capm. The offset is the same for every unit, so it leaves the ratios unchanged.
+The extracted unit is about 10 fF above the kit's formula C = ca (w + dw) (l + dw) at every corner (222.6, 252.7 and 194.6 fF), because Magic adds the met3-to-met4 overlap under the capm. The offset is the same for every unit, so it leaves the ratios unchanged.
+
+### Corner crossings
+
+The array bench was run once outside CI at the four crossings that the specified ranges allow, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. The array is passive and its model has no temperature or supply term, so only the C corner moves the figures.
+
+| crossing | process | vdd | temperature | R and C | weight_error_units | unit_ff (fF) |
+|---|---|---|---|---|---|---|
+| slow and hot | ss | 1.62 V | 85 C | high | 0.00180 | 263.0 |
+| fast, hot, low supply | ff | 1.62 V | 85 C | low | 0.00231 | 204.9 |
+| slow with low R and C | ss | 1.62 V | -40 C | low | 0.00231 | 204.9 |
+| fast with high R and C | ff | 1.98 V | 85 C | high | 0.00180 | 263.0 |
 
 ### Faults
 
