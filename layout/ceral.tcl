@@ -111,7 +111,7 @@ proc ceral::write_text {path text} {
     close $channel
 }
 
-# Unit MIM capacitor at (x, y), returns nothing
+# Draw one unit MIM at (x, y)
 
 proc ceral::draw_mim {x y side} {
     variable m3_around_capm

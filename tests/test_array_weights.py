@@ -26,16 +26,6 @@ TOLERANCE = {"schematic": 0.005, "extracted": 0.10}
 AGREEMENT = 0.03
 
 
-# Show progress on the terminal
-
-@pytest.fixture
-def report(capsys):
-    def write(text):
-        with capsys.disabled():
-            print(f"\n    {text}", end=" ", flush=True)
-    return write
-
-
 # Extract the array once per session
 
 @pytest.fixture(scope="session")

@@ -1,9 +1,9 @@
 # Planted faults of the primitives
 
+import os
 import pathlib
 import shutil
 import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -14,13 +14,7 @@ CAPM = (89, 44)
 CAPM_SPACE_UM = 0.84
 
 
-def report(text):
-    print(text, file=sys.stderr, flush=True)
-
-
 def build_array(folder):
-    import os
-
     rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / MAGICRC
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/cap_array5.tcl"],
@@ -47,20 +41,20 @@ def copy(tmp_path):
 
 
 @pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda p: p.name)
-def test_patch_says_deliberate(patch):
+def test_patch_says_deliberate(patch, report):
     report(f"fault {patch.name}: reading its first lines")
     head = patch.read_text().splitlines()[:3]
     assert any("deliberate test bug" in line.lower() for line in head)
 
 
-def test_clean_array_keeps_capm_spacing(copy):
+def test_clean_array_keeps_capm_spacing(copy, report):
     report("fault mim_spacing_cut: building the clean array")
     errors = capm_spacing_errors(build_array(copy))
     report(f"fault mim_spacing_cut: clean array, {errors} capm pairs under {CAPM_SPACE_UM} um")
     assert errors == 0
 
 
-def test_spacing_cut_breaks_capm_spacing(copy):
+def test_spacing_cut_breaks_capm_spacing(copy, report):
     report("fault mim_spacing_cut: patching a copy and building it")
     patch = ROOT / "tests" / "faults" / "mim_spacing_cut.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
@@ -69,13 +63,13 @@ def test_spacing_cut_breaks_capm_spacing(copy):
     assert errors > 0
 
 
-def test_missing_gds_fails(tmp_path):
+def test_missing_gds_fails(tmp_path, report):
     report("fault check: a missing GDS must fail")
     with pytest.raises(Exception):
         capm_spacing_errors(tmp_path / "none.gds")
 
 
-def test_garbled_gds_fails(tmp_path):
+def test_garbled_gds_fails(tmp_path, report):
     report("fault check: a file that is not GDS must fail")
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a layout\n")

@@ -19,16 +19,6 @@ CONVERTER = [16, 8, 4, 2, 1, 16, 8, 4, 2, 1, 1]
 
 
 
-# Show progress on the terminal
-
-@pytest.fixture
-def report(capsys):
-    def write(text):
-        with capsys.disabled():
-            print(f"\n    {text}", end=" ", flush=True)
-    return write
-
-
 # Run one generator call through Magic
 
 def run_magic(call, folder):
