@@ -6,7 +6,17 @@ PYTHON ?= python3
 CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml
 CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring
 
-.PHONY: all layouts signoff test clean
+# Cells under the ring check, with --matched where rows need end dummies
+RING_CHECKS = \
+	ceral_mim_unit: \
+	ceral_cap_array5: \
+	ceral_pair_n:--matched \
+	ceral_mirror_n:--matched \
+	ceral_mirror_p:--matched \
+	ceral_tgate: \
+	ceral_tgate_lvt:
+
+.PHONY: all layouts signoff test check-rings clean
 
 all: signoff
 
@@ -25,6 +35,15 @@ signoff: layouts
 		signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# Check every dummy and guard ring
+check-rings: layouts
+	@status=0; \
+	for entry in $(RING_CHECKS); do \
+		cell=$${entry%%:*}; flag=$${entry#*:}; \
+		$(PYTHON) checks/rings.py build/gds/$$cell.gds $$cell $$flag || status=1; \
+	done; \
 	exit $$status
 
 test: layouts

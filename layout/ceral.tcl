@@ -931,8 +931,9 @@ proc ceral::diff_pair_netlist {name device width length units dummies outdir} {
 
 # Current mirror
 #
-# The reference units take the middle of the row, so both devices share one
-# centroid when the counts allow. Every gate is on the top bar, which is tied
+# The reference units take the middle of the row and the centre unit goes to
+# the device with an odd count, so both share one centroid when the counts
+# allow. Every gate is on the top bar, which is tied
 # to the reference drain beyond the right end of the row.
 
 proc ceral::mirror_units {ratio} {
@@ -942,13 +943,26 @@ proc ceral::mirror_units {ratio} {
         ceral::fail "ratio '$ratio' must be two whole unit counts of at least 1, as in 1:4"
     }
     set total [expr {$reference + $output}]
-    set order {}
-    for {set i 0} {$i < $total} {incr i} {
-        lappend order [list [expr {abs($i - ($total - 1) / 2.0)}] $i]
-    }
     set units [lrepeat $total O]
-    foreach entry [lrange [lsort -real -index 0 [lsort -integer -index 1 $order]] 0 [expr {$reference - 1}]] {
-        lset units [lindex $entry 1] R
+
+    # Give the centre unit to the odd device, then pairs from the centre out
+    set left [expr {$reference}]
+    if {$total % 2} {
+        set centre [expr {$total / 2}]
+        if {$reference % 2} {
+            lset units $centre R
+            incr left -1
+        }
+    }
+    for {set i [expr {($total - 1) / 2}]} {$i >= 0 && $left > 0} {incr i -1} {
+        set mirror [expr {$total - 1 - $i}]
+        if {$mirror == $i} continue
+        lset units $i R
+        incr left -1
+        if {$left > 0} {
+            lset units $mirror R
+            incr left -1
+        }
     }
     return $units
 }

@@ -10,6 +10,13 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 |---|---|---|---|
 | ceral_mim_unit | `ceral::mim_unit` | `layout/mim_unit.tcl` | one 10.4 um square cap_mim_m3_1, the converter's unit |
 | ceral_cap_array5 | `ceral::cap_array` | `layout/cap_array5.tcl` | groups of 1, 1, 2, 4, 8 and 16 units, common-centroid, inside a ring of dummy units |
+| ceral_pair_n | `ceral::diff_pair` | `layout/pair_n.tcl` | nfet_01v8 pair, W = 2 um, L = 0.5 um, 4 fingers a side, ABBA, 2 dummies at each end, in a p-tap ring |
+| ceral_mirror_n | `ceral::mirror` | `layout/mirror_n.tcl` | nfet_01v8 mirror 1:4, W = 2 um, L = 1 um per finger, 2 dummies at each end, in a p-tap ring |
+| ceral_mirror_p | `ceral::mirror` | `layout/mirror_p.tcl` | the same in pfet_01v8, in an n-well ring |
+| ceral_tgate | `ceral::tgate` | `layout/tgate.tcl` | nfet_01v8 and pfet_01v8 transmission gate, 4 fingers of 1/0.5 um each |
+| ceral_tgate_lvt | `ceral::tgate` | `layout/tgate_lvt.tcl` | the same in the lvt devices, for the reset and s2 switches |
+| ceral_ptap_ring | `ceral::ptap_ring` | `layout/ptap_ring.tcl` | p-tap ring, 5 by 5 um inside, 0.5 um wide |
+| ceral_nwell_ring | `ceral::nwell_ring` | `layout/nwell_ring.tcl` | n-tap ring in n-well, 5 by 5 um inside, 0.5 um wide |
 
 ### Ports
 
@@ -20,6 +27,10 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_cap_array5 | top | met4 | common top plate of every active unit |
 | ceral_cap_array5 | bot0 to bot5 | met3 | bottom plate of each group, in the order of the group list |
 | ceral_cap_array5 | vss | met4 | both plates of every dummy unit |
+| ceral_pair_n | d1, d2, g1, g2, s, body | met1 | drains and gates of the two sides, common source, the ring |
+| ceral_mirror_n, ceral_mirror_p | ref, out, s, body | met1 | reference (drain and every gate), output, source, the ring |
+| ceral_tgate, ceral_tgate_lvt | a, b, en, enb, vdd, vss | met1 | the switched pair, nfet and pfet gates, n-well ring, p-tap ring |
+| ceral_ptap_ring, ceral_nwell_ring | tap | met1 | the ring |
 
 ### The array
 
@@ -28,6 +39,22 @@ The active units sit on a grid whose sites pair up by point reflection through t
 The top plates are strapped in met4 along each column, over the units only, and join a met4 bus between the last active row and the north ring. Each unit's bottom plate reaches its group's met2 wire through a met3 tab into the channel east of its column. The wires run south through the channel to one met3 bus per group below the ring. Bottom-plate wiring is never under the top-plate straps, because that coupling would add to a group's weight. The channel is widened by one wire pitch for each group present in the column, and keeps the capm.11 spacing to the next column.
 
 The generator stops with a message beginning `ceral:` and writes no file when a side is under the capm minimum of 1.0 um or off the 0.005 um grid, a group has fewer than one unit or a count is not a whole number, the ring width is not a whole number of at least 1, the column count does not divide the total, or the groups cannot be placed common-centroid.
+
+### Transistor rows and rings
+
+A transistor row is one diffusion strip crossed by vertical gates. In the pair and the mirror each letter of the pattern is a unit of two fingers that share a drain, so sources fall between units and the devices interleave without sharing a drain. Each source and drain region has its own contact column in li, tapped onto a met1 track of its net that runs along the row over the diffusion. The gates of one net rise to a poly bar above the row and those of the other net fall to a bar below it. Dummy gates at the ends are tied through poly pads and li to the source beside them, so they are off and drop out of LVS.
+
+In the mirror the reference takes the middle of the row and the centre unit goes to the device with an odd count, so a 1:4 mirror reads O O R O O and both devices share one centroid. Its gate bar is tied to the reference drain beyond the end of the row.
+
+A guard ring is tap diffusion around a clear inner rectangle, contacted all round in li, with a met1 strap and the ring's port along its bottom side. Signals leave the ring in met1 across the other three sides. The n-well ring's well covers the ring and everything inside it. The transmission gate puts its nfet row in a p-tap ring and its pfet row in an n-well ring beside it. Both rows use one finger width, so the a and b tracks line up and cross between the rings in met1.
+
+Each transistor generator also stops without writing a file on an unknown device (nfet, nfet_lvt, pfet and pfet_lvt are drawn), a finger under 0.42 um or too narrow for its met1 tracks, a gate under 0.15 um, a pair whose fingers per side are not a multiple of 4, a pattern other than ABBA or ABAB, a ratio that is not two whole counts such as 1:4, or a ring under 0.41 um wide.
+
+### Switch sizing
+
+The reset and s2 switches must conduct at VCM at ss, -40 C and 1.62 V. s2 is in series with the sensor, and its time constant with 6 pF must stay under about 60 ns so that the DAC settles to 0.25 LSB in 0.5 us, which asks for under 15 kOhm. The reset switch charges about 7 pF to 0.25 LSB in 5 us, which asks for under about 85 kOhm. The lvt gate of 4 fingers of 1/0.5 um for each device gives 4.3 kOhm at VCM and 8.7 kOhm at its worst point near 0.95 V at ss, so one size serves both switches. The standard gate of the same size gives 46.8 kOhm at VCM at ss, which fails s2. Figures are from `signoff sim signoff/primitives.toml tgate` at each corner, on the extracted netlist, which holds no wiring resistance.
+
+The channel length of 0.5 um follows the design rule that every device off across `topx`, `topy`, `cxp` or `cxn` during conversion has L of at least 0.5 um.
 
 ## Setting up
 
@@ -41,14 +68,15 @@ The two commands are:
 |---|---|
 | `make` | builds every layout and netlist into `build/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make test` | builds the layouts and runs the project's tests (`python3 -m pytest -v tests`) |
+| `make check-rings` | builds the layouts and runs the ring check on each of them |
 
-`.ci/run` installs the Python packages, checks that the tools are on the path, creates `$HOME/.xschem`, and then runs `make test` and `make`.
+`.ci/run` installs the Python packages, checks that the tools are on the path, creates `$HOME/.xschem`, and then runs `make test`, `make check-rings` and `make`.
 
 ## Sign-off
 
 | configuration | design | contents |
 |---|---|---|
-| `signoff/primitives.toml` | primitives of release 0.1 | the two drawn cells, the seven cells still to draw, the array and unit benches, the characterisation benches, four faults |
+| `signoff/primitives.toml` | primitives of release 0.1 | the nine cells, the array and unit benches, the characterisation benches, four faults |
 | `signoff/cdc.toml` | converter core of release 0.2 | comparator, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
 | `signoff/vbuf.toml` | VCM buffer of release 0.3 | the two-stage Miller op-amp and its two benches |
 
@@ -60,17 +88,98 @@ The corners and the specification rows are the locked files `signoff/*.limits.to
 
 `benches/mim_unit.sp` measures the unit cell the same way and prints `cap_ff`.
 
+### Characterisation benches
+
+| bench | deck | what it prints |
+|---|---|---|
+| tgate | `benches/tgate_ron.sp` | `ron_ohm`, the lvt gate's on-resistance at VCM from a 2 mV step, the standard gate's as `ron_std_ohm`, and the lvt gate at 0.2 V, at vdd - 0.2 V and its peak over the supply |
+| mirror | `benches/mirror_ratio.sp` | `ratio_error_pct`, the NMOS mirror's output current against four times its 10 uA reference with the output at vdd/2, and the PMOS one as `ratio_error_p_pct` |
+| pair | `benches/pair_offset.sp` | `offset_mv`, the differential gate voltage that balances the drain currents, with 20 uA of tail and both drains held at vdd/2 |
+
+Their stretch rows record the figures and limit nothing. The pair's row runs 20 mismatch samples at tt.
+
 ### Results
 
-Figures from `signoff run signoff/primitives.toml` and `signoff sim signoff/primitives.toml unit`, on the extracted netlists.
+Figures from `signoff run signoff/primitives.toml` and from `signoff sim signoff/primitives.toml BENCH` at each corner, on the extracted netlists.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | array.weight_error_units | 0.00203 | 0.00180 | 0.00231 | at most 0.02 |
 | array.unit_ff (fF) | 232.7 | 263.0 | 204.9 | none |
 | unit.cap_ff (fF) | 232.1 | 262.2 | 204.1 | none, stretch row |
-| ceral_cap_array5.area_um2 | 10489 | | | none |
-| ceral_mim_unit.area_um2 | 125.19 | | | none |
+| tgate.ron_ohm, lvt at VCM | 1672 | 4325 | 1181 | none, stretch row |
+| tgate.ron_std_ohm, standard at VCM | 5946 | 46840 | 2836 | none |
+| tgate.ron_peak_ohm, lvt over the supply | 3085 | 8707 | 2119 | none |
+| mirror.ratio_error_pct, NMOS | 1.65 | 0.38 | 2.74 | none, stretch row |
+| mirror.ratio_error_p_pct, PMOS | -0.88 | -1.34 | -0.42 | none |
+| pair.offset_mv, mean plus and minus 3 sigma of 20 samples | -11.5 to 10.9 | | | none, stretch row |
+
+| cell | area (um2) |
+|---|---|
+| ceral_mim_unit | 125.19 |
+| ceral_cap_array5 | 10489 |
+| ceral_pair_n | 73.40 |
+| ceral_mirror_n | 125.5 |
+| ceral_mirror_p | 129.7 |
+| ceral_tgate, ceral_tgate_lvt | 64.11 |
+| ceral_ptap_ring | 39.06 |
+| ceral_nwell_ring | 40.96 |
+
+The mirror errors come mostly from the different drain voltages of the reference and the output.
+
+The extracted unit is about 10 fF above the kit's formula C = ca (w + dw) (l + dw) at every corner (222.6, 252.7 and 194.6 fF), because Magic adds the met3-to-met4 overlap under the capm. The offset is the same for every unit, so it leaves the ratios unchanged.
+
+### Corner crossings
+
+The shortest bench of each block was run once outside CI at the four crossings that the specified ranges allow, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. The array is passive and its model has no temperature or supply term, so only the C corner moves its figures. The pair's offset without mismatch stayed under 1e-10 mV at every crossing.
+
+| crossing | process | vdd | temperature | R and C | array weight_error_units | array unit_ff (fF) | tgate ron_ohm, lvt | tgate ron_peak_ohm | mirror ratio_error_pct, N and P |
+|---|---|---|---|---|---|---|---|---|---|
+| slow and hot | ss | 1.62 V | 85 C | high | 0.00180 | 263.0 | 3225 | 5211 | 0.82, -1.05 |
+| fast, hot, low supply | ff | 1.62 V | 85 C | low | 0.00231 | 204.9 | 1955 | 3289 | 1.24, -1.00 |
+| slow with low R and C | ss | 1.62 V | -40 C | low | 0.00231 | 204.9 | 4325 | 8707 | 0.38, -1.34 |
+| fast with high R and C | ff | 1.98 V | 85 C | high | 0.00180 | 263.0 | 1181 | 2119 | 2.74, -0.42 |
+
+No block missed a row or stopped working at a crossing, so none became a row of its own.
+
+### Characterisation benches
+
+| bench | deck | what it prints |
+|---|---|---|
+| tgate | `benches/tgate_ron.sp` | `ron_ohm`, the lvt gate's on-resistance at VCM from a 2 mV step, the standard gate's as `ron_std_ohm`, and the lvt gate at 0.2 V, at vdd - 0.2 V and its peak over the supply |
+| mirror | `benches/mirror_ratio.sp` | `ratio_error_pct`, the NMOS mirror's output current against four times its 10 uA reference with the output at vdd/2, and the PMOS one as `ratio_error_p_pct` |
+| pair | `benches/pair_offset.sp` | `offset_mv`, the differential gate voltage that balances the drain currents, with 20 uA of tail and both drains held at vdd/2 |
+
+Their stretch rows record the figures and limit nothing. The pair's row runs 20 mismatch samples at tt.
+
+### Results
+
+Figures from `signoff run signoff/primitives.toml` and from `signoff sim signoff/primitives.toml BENCH` at each corner, on the extracted netlists.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| array.weight_error_units | 0.00203 | 0.00180 | 0.00231 | at most 0.02 |
+| array.unit_ff (fF) | 232.7 | 263.0 | 204.9 | none |
+| unit.cap_ff (fF) | 232.1 | 262.2 | 204.1 | none, stretch row |
+| tgate.ron_ohm, lvt at VCM | 1672 | 4325 | 1181 | none, stretch row |
+| tgate.ron_std_ohm, standard at VCM | 5946 | 46840 | 2836 | none |
+| tgate.ron_peak_ohm, lvt over the supply | 3085 | 8707 | 2119 | none |
+| mirror.ratio_error_pct, NMOS | 1.65 | 0.38 | 2.74 | none, stretch row |
+| mirror.ratio_error_p_pct, PMOS | -0.88 | -1.34 | -0.42 | none |
+| pair.offset_mv, mean plus and minus 3 sigma of 20 samples | -11.5 to 10.9 | | | none, stretch row |
+
+| cell | area (um2) |
+|---|---|
+| ceral_mim_unit | 125.19 |
+| ceral_cap_array5 | 10489 |
+| ceral_pair_n | 73.40 |
+| ceral_mirror_n | 125.5 |
+| ceral_mirror_p | 129.7 |
+| ceral_tgate, ceral_tgate_lvt | 64.11 |
+| ceral_ptap_ring | 39.06 |
+| ceral_nwell_ring | 40.96 |
+
+The mirror errors come mostly from the different drain voltages of the reference and the output.
 
 The extracted unit is about 10 fF above the kit's formula C = ca (w + dw) (l + dw) at every corner (222.6, 252.7 and 194.6 fF), because Magic adds the met3-to-met4 overlap under the capm. The offset is the same for every unit, so it leaves the ratios unchanged.
 
@@ -85,13 +194,32 @@ The array bench was run once outside CI at the four crossings that the specified
 | slow with low R and C | ss | 1.62 V | -40 C | low | 0.00231 | 204.9 |
 | fast with high R and C | ff | 1.98 V | 85 C | high | 0.00180 | 263.0 |
 
+### The ring check
+
+R/C extraction cannot see a missing dummy or guard ring, so `make check-rings` runs `checks/rings.py` (KLayout Python) on every layout that holds an array or transistors. It reports each finding on its own line and exits 1, and it exits 2 on a file or cell that it cannot read or a cell with nothing to check.
+
+| finding | rule |
+|---|---|
+| missing dummy, MIM unit | every active unit of an array has a unit at the array's pitch on all eight sites around it (a unit whose bottom plate is tied to its top by a via3 is a dummy) |
+| missing guard ring | every NMOS group lies inside a hole of a closed p-tap ring, and every PMOS group inside a closed n-tap ring in n-well |
+| missing dummy, transistor row | with `--matched` (pairs and mirrors), the first and last gate of every row are dummies, with gate and both sides on one net |
+
+It recognises a MIM dummy only by that via3 tie, checks ring closure but not ring width or contacts, and follows ties up to met2.
+
 ### Faults
 
 | fault | planted by | caught by |
 |---|---|---|
-| a MiM-to-MiM spacing cut | `tests/faults/mim_spacing_cut.patch` cuts the array's row gap to 0.6 um | drc (capm.2a), see below |
+| a MiM-to-MiM spacing cut | `tests/faults/mim_spacing_cut.patch` cuts the array's row gap to 0.6 um | drc (capm.2a) |
+| a missing dummy ring | `tests/faults/missing_dummy_ring.patch` skips the ring sites in the array generator | the ring check, "missing dummy" |
+| a missing guard ring | `tests/faults/missing_guard_ring.patch` skips the ring in the pair generator | the ring check, "missing guard ring" |
+| missing transistor dummies | `tests/faults/missing_transistor_dummies.patch` generates the pair with no dummies, in layout and netlist alike | the ring check with `--matched`, "missing dummy" |
 
-While the drc check also fails on cells not drawn yet, `signoff` does not count this fault as caught, because it names the faulted items CELL/RULE where the clean run has CELL. The row stays open in `signoff/pending` with a reason that starts with `tool:`. The test `tests/test_faults.py` stands in. It applies the patch to a copy and finds capm shapes closer than 0.84 um in the rebuilt array, and none in the clean one.
+`tests/test_faults.py` also applies the spacing cut to a copy and finds capm shapes closer than 0.84 um in the rebuilt array, and none in the clean one.
+
+### Open items of release 0.1
+
+LVS of the two lone rings stays open with a reason that starts with `tool:`, because `signoff` fails a cell whose schematic holds no device. The same ring generator passes LVS inside the pair, mirror and gate cells.
 
 ## Tests
 
@@ -101,6 +229,9 @@ While the drc check also fails on cells not drawn yet, `signoff` does not count 
 |---|---|
 | `tests/test_generators.py` | every illegal parameter set is refused and writes nothing, the common-centroid placement, the netlist's device count |
 | `tests/test_array_weights.py` | the bench on planted cases in `tests/cases/` (one group 3 percent heavy, first and last, just past and just inside the limit, two heavy groups in both orders, missing and garbled netlists), and the unit weight against the kit's formula at tt, ss and ff |
+| `tests/test_transistor_generators.py` | the refusals of the pair, mirror, gate and ring generators, their netlists' devices, and the order of units in pairs and mirrors |
+| `tests/test_rings.py` | the ring check on small layouts built by `tests/cases/rings/make_cases.py` (each rule passing and failing, faults in the first and in the second array or group, unreadable inputs) |
+| `tests/test_characterisation.py` | the gate's on-resistance and the mirrors' ratio against single kit devices at tt, ss and ff, a 1:3 mirror and an unequal pair planted in `tests/cases/characterisation/`, and a missing netlist |
 | `tests/test_faults.py` | the patches say that they are deliberate test bugs, and the spacing cut breaks the capm spacing |
 
 ## Repository
@@ -109,6 +240,7 @@ While the drc check also fails on cells not drawn yet, `signoff` does not count 
 |---|---|
 | `layout/` | `ceral.tcl` (the generators) and one script per signed-off cell |
 | `benches/` | ngspice decks |
+| `checks/` | the ring check |
 | `signoff/` | one configuration per design, the locked limits, `pending` |
 | `doc/` | `design_review.rst` |
 | `tests/` | the tests, `cases/` (inputs the project writes), `faults/` (patches) |
