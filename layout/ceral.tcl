@@ -905,20 +905,18 @@ proc ceral::diff_pair {name device width length fingers dummies pattern ring out
     ceral::track_pin s $row s 5
     ceral::ring_pin body $ring_box 6
     ceral::write_gds $name $outdir
-    ceral::diff_pair_netlist $name $device $width $length $units $dummies $outdir
+    ceral::unit_netlist $name {d1 d2 g1 g2 s body} $device $width $length $units \
+        {A d1 B d2} {A g1 B g2} $dummies $outdir
 }
 
-proc ceral::diff_pair_netlist {name device width length units dummies outdir} {
+proc ceral::unit_netlist {name ports device width length units drains gate_of dummies outdir} {
     set text "* $name, written by layout/ceral.tcl from its parameters\n"
-    append text ".subckt $name d1 d2 g1 g2 s body\n"
+    append text ".subckt $name $ports\n"
     set index 0
     foreach unit $units {
         foreach finger {0 1} {
-            if {$unit eq "A"} {
-                append text [ceral::mos_line M$index d1 g1 s body $device $width $length]
-            } else {
-                append text [ceral::mos_line M$index d2 g2 s body $device $width $length]
-            }
+            append text [ceral::mos_line M$index [dict get $drains $unit] [dict get $gate_of $unit] \
+                s body $device $width $length]
             incr index
         }
     }
@@ -996,25 +994,8 @@ proc ceral::mirror {name device width length ratio dummies ring outdir} {
     ceral::track_pin s $row s 3
     ceral::ring_pin body $ring_box 4
     ceral::write_gds $name $outdir
-    ceral::mirror_netlist $name $device $width $length $units $dummies $outdir
-}
-
-proc ceral::mirror_netlist {name device width length units dummies outdir} {
-    set text "* $name, written by layout/ceral.tcl from its parameters\n"
-    append text ".subckt $name ref out s body\n"
-    set index 0
-    foreach unit $units {
-        set drain [expr {$unit eq "R" ? "ref" : "out"}]
-        foreach finger {0 1} {
-            append text [ceral::mos_line M$index $drain ref s body $device $width $length]
-            incr index
-        }
-    }
-    for {set i 0} {$i < 2 * $dummies} {incr i} {
-        append text [ceral::mos_line D$i s s s body $device $width $length]
-    }
-    append text ".ends $name\n"
-    ceral::write_text [file join $outdir netlist $name.spice] $text
+    ceral::unit_netlist $name {ref out s body} $device $width $length $units \
+        {R ref O out} {R ref O ref} $dummies $outdir
 }
 
 # Transmission gate

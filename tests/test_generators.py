@@ -102,8 +102,7 @@ ILLEGAL = [
 ]
 
 
-@pytest.mark.parametrize("call, phrase", ILLEGAL)
-def test_illegal_parameters_stop(call, phrase, tmp_path, report):
+def assert_refused(call, phrase, tmp_path, report):
     result = run_magic(call, tmp_path)
     message = ceral_message(result.stderr)
     left = [name for name in files_under(tmp_path) if name != "case.tcl"]
@@ -113,6 +112,11 @@ def test_illegal_parameters_stop(call, phrase, tmp_path, report):
     assert message is not None, f"no line beginning 'ceral:' on stderr: {result.stderr!r}"
     assert phrase in message
     assert left == []
+
+
+@pytest.mark.parametrize("call, phrase", ILLEGAL)
+def test_illegal_parameters_stop(call, phrase, tmp_path, report):
+    assert_refused(call, phrase, tmp_path, report)
 
 
 # List legal calls and their grids

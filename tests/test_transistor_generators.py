@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from test_generators import CERAL, ceral_message, files_under, run_magic
+from test_generators import CERAL, assert_refused, files_under, run_magic
 
 PAIR = "ceral::diff_pair pair nfet"
 MIRROR = "ceral::mirror mirror nfet"
@@ -43,15 +43,7 @@ ILLEGAL = [
 
 @pytest.mark.parametrize("call, phrase", ILLEGAL)
 def test_illegal_parameters_stop(call, phrase, tmp_path, report):
-    result = run_magic(call, tmp_path)
-    message = ceral_message(result.stderr)
-    left = [name for name in files_under(tmp_path) if name != "case.tcl"]
-    report(f"exit {result.returncode}: {message or result.stderr.strip()[-200:]}; files left {left}")
-
-    assert result.returncode != 0
-    assert message is not None, f"no line beginning 'ceral:' on stderr: {result.stderr!r}"
-    assert phrase in message
-    assert left == []
+    assert_refused(call, phrase, tmp_path, report)
 
 
 # List legal calls with their ports and device counts

@@ -5,6 +5,7 @@ import sys
 
 import klayout.db as db
 
+# Keep this layer table apart from the check's own, so that a wrong number in either shows.
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
