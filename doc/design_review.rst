@@ -6,7 +6,7 @@ before any design work, and the fix taken into the design for each, with no limi
 were worked with small ngspice runs on the kit's models and a behavioural SAR model, while cases S1 to S4
 come from a second reading, were worked through on paper without simulation, and are held as open items until the
 parts they touch are built. The last column names the test or run that covers each finding and says
-plainly when that test is not built yet.
+plainly when that test is not built yet. The study itself turned up the further findings S5 and S6.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,8 @@ plainly when that test is not built yet.
      - high
      - A 10.4 um unit (222.6 fF at tt, 194.6 fF at C low), which gives a full scale of 6.23 pF at C low. The sar
        stimulus is given in pF over 0 to 6 pF at every corner.
-     - The sar command at ff with the stimulus in pF, and a test that Cx = 5.9 pF reads below 1023 at ff. Not
-       built yet (release 0.2).
+     - The sizing and SAR tests read 5.9 pF as 970 and 971 at ff, and the SAR loop takes its stimulus in pF.
+       The sar command on the extracted core at ff is not built yet (release 0.2).
    * - R3
      - The PMOS from ``cxp`` to ``vref`` is off across ``topx`` during conversion, and at ff, 85 C and 1.98 V a
        1/0.15 um pfet_01v8 leaks 9.5 nA, always into ``topx``, about 0.47 LSB per us. In a SAR model this drift
@@ -44,8 +44,9 @@ plainly when that test is not built yet.
      - Every device that is off across ``topx``, ``topy``, ``cxp`` or ``cxn`` during conversion has L of at
        least 0.5 um, and driver PMOS at least 0.25 um. The leakage budget of 0.1 LSB in 10.05 us covers every
        such device.
-     - The sar command measures the drift on the extracted core at each corner and applies it bit by bit, and a
-       test case with drift just past the budget must fail the DNL row. Not built yet (release 0.2).
+     - The SAR tests apply drift bit by bit, and drift 5 percent past the edge fails the DNL row while 5 percent
+       inside passes. The sar command's measurement of drift on the extracted core is not built yet (release
+       0.2).
    * - R4
      - Sensor-pin parasitics, junction charge of the sensor switches and charge injection (0.29 LSB from a 4/8
        um gate at tt) shift every transition by tenths of an LSB. A carry bench that places its points a quarter
@@ -77,10 +78,10 @@ plainly when that test is not built yet.
        ``midx`` to ``topx`` coupling at most 0.6 fF net, the MSB group within 0.05 percent, 0.19 LSB for
        mismatch and 0.1 LSB for leakage. A drawn fringe capacitor of p/31 units between ``midx`` and ``topx``
        can cancel p instead.
-     - A sar test case with p = 0.5 Cu and the MSB 0.16 percent heavy must give about 1.3 LSB and fail the row,
-       and the array bench on the converter's arrays prints the lower-half attenuation and the coupling at every
-       corner. Neither is built yet (release 0.2). The array bench's weight check exists only for the five-bit
-       primitive array of release 0.1.
+     - The SAR test with p = 0.5 Cu and the MSB 0.16 percent heavy gives 1.295 LSB and fails the row, and the
+       share cases give each cause alone at its rule (0.157, 0.091, 0.125, 0.145 and 0.106 LSB). The converter's
+       array bench, which prints the ``midx`` parasitic and coupling, is not built yet (release 0.2). The array
+       bench's weight check exists only for the five-bit primitive array of release 0.1.
    * - R7
      - With the old sizing and stimulus, 25 mV of offset is worth 24 LSB at the sine's peak at ss, where only 9
        codes of headroom were left. ENOB at ss fell to 8.67 at +15 mV and 6.83 at +25 mV, while the sar loop
@@ -88,7 +89,7 @@ plainly when that test is not built yet.
      - medium
      - The sar loop applies plus and minus 25 mV, the bound of the offset row, and keeps the worse result. The
        new full scale leaves room, and 6 pF reads 987 at ff.
-     - A sar test case with an offset just past the headroom must fail ENOB. Not built yet (release 0.2).
+     - The SAR test with an offset 5 LSB past the headroom at ff fails ENOB, and one 1 LSB inside passes.
    * - R8
      - Started from the operating point, the X array and the sensor are already charged, so the first period
        draws 12.6 pC from ``vref`` where the steady state draws 23.4 pC (0.126 uA against 0.234 uA). The old
@@ -103,8 +104,8 @@ plainly when that test is not built yet.
        counts a crash as no catch.
      - low
      - A missing code counts as a DNL of -1.
-     - The two array faults, each to be caught by the DNL row, and the DNL and INL test on weights with a
-       planted error. Not built yet (release 0.2).
+     - The SAR tests plant both array faults and get missing codes with a DNL of -1. The two faults on the
+       converter's array, each to be caught by the DNL row, are not built yet (release 0.2).
    * - R9b
      - A settle bench that prints a signed error lets an error that meets the lone maximum of 0.5 LSB only by
        being negative pass the settling row.
@@ -140,8 +141,9 @@ plainly when that test is not built yet.
      - medium
      - The sar command applies unit mismatch from the kit's model with fixed seeds to the X and Y weights
        independently, and reports DNL, INL and the matching ENOB at 3 sigma against the unchanged limits.
-     - The sar command with mismatch applied. Not built yet (release 0.2), held as an open item in the sign-off
-       pending list.
+     - The SAR loop applies fixed-seed mismatch and reports 3-sigma figures, 0.145 LSB of DNL on nominal weights.
+       The sar command that feeds it from the extracted core is not built yet (release 0.2), and the DNL and INL
+       rows stay open items in the sign-off pending list.
    * - S4
      - The planned ring check looks for neighbours only around MIM units, and around transistor groups only for
        a closed tap ring. A pair or mirror generated with zero dummy fingers passes DRC, LVS, the ring check and
@@ -149,5 +151,22 @@ plainly when that test is not built yet.
      - medium
      - The ring check requires dummy gates at both ends of every pair and mirror row, and a new fault omits them
        from both the layout and the netlist, so that LVS still passes and only the ring check can catch it.
-     - The ring check of release 0.1 with the new fault. Not built yet, held as an open item in the sign-off
-       pending list.
+     - The ring check with ``--matched`` on the pair and the mirrors, and the fault that generates the pair with
+       no dummies, which the ring check catches as a missing dummy.
+   * - S5
+     - The plan's 42 pJ per conversion counts only the final code's bits switching once. Trying every bit and
+       switching back the rejected ones draws 39.6 pC from ``vref`` at tt and 3 pF, or 0.40 uA and 71 pJ, above
+       the 0.3 uA the plan expects.
+     - low
+     - No change to the design, since 0.4 uA stays far under the 3 uA limit. The expected figure is corrected in
+       the hand analysis.
+     - The supply table of the hand analysis, and the power bench against it. The power bench is not built yet
+       (release 0.2).
+   * - S6
+     - The threshold shift of (Cpp + Cpn)/4 holds only when Cpp equals Cpn or VCM is VREF/2. VCM stays 0.9 V
+       while VREF follows vdd, so 100 fF on one pin alone is off the quarter by up to 0.40 LSB at ss and ff.
+     - low
+     - The behavioural model solves the four floating nodes from charge conservation with both pins, so it takes
+       the exact shift, and the carry bench removes a constant shift with its two reference transitions.
+     - The sizing tests compare the network's shift with (Cpp (VREF - VCM) + Cpn VCM) / (2 VREF) at each
+       corner.

@@ -1,0 +1,42 @@
+# DNL share cases for the SAR loop
+
+import pathlib
+
+FOLDER = pathlib.Path(__file__).resolve().parent
+UNIT = 2.22600e-13
+
+# Take the nominal case without parasitics, noise, drift or mismatch
+QUIET = {
+    "midx_parasitic_f": "0", "midy_parasitic_f": "0",
+    "midx_coupling_f": "0", "midy_coupling_f": "0",
+    "cpp_f": "0", "cpn_f": "0",
+    "noise_v": "1e-7",
+}
+
+# One cause each, at its share of the DNL budget
+SHARES = {
+    "share_midx_parasitic": {"midx_parasitic_f": f"{0.15 * UNIT:.5e}", "midy_parasitic_f": f"{0.15 * UNIT:.5e}"},
+    "share_midx_coupling": {"midx_coupling_f": "0.6e-15", "midy_coupling_f": "0.6e-15"},
+    "share_msb_group": {"x_upper_f": f"{16 * UNIT * 1.0005:.6e} 1.78080e-12 8.90400e-13 4.45200e-13 2.22600e-13"},
+    "share_mismatch": {"mismatch_samples": "40"},
+    # 240 pA for 1 us onto one top plate, over C_A + Cp + 2 Cx at 3.55 pF
+    "share_drift": {"drift_v_per_bit": "16.5e-6"},
+}
+
+
+def write_cases():
+    lines = (FOLDER / "nominal.txt").read_text().splitlines()
+    for name, changes in SHARES.items():
+        values = {**QUIET, **changes}
+        text = [f"# SAR spec input {name}, written by tests/cases/sar/make_shares.py"]
+        for line in lines[1:]:
+            key = line.split("=")[0].strip()
+            if key == "mismatch_samples" and "mismatch_samples" not in changes:
+                continue
+            text.append(f"{key} = {values[key]}" if key in values and "=" in line else line)
+        (FOLDER / f"{name}.txt").write_text("\n".join(text) + "\n")
+        print(f"wrote {name}.txt")
+
+
+if __name__ == "__main__":
+    write_cases()

@@ -56,6 +56,19 @@ The reset and s2 switches must conduct at VCM at ss, -40 C and 1.62 V. s2 is in 
 
 The channel length of 0.5 um follows the design rule that every device off across `topx`, `topy`, `cxp` or `cxn` during conversion has L of at least 0.5 um.
 
+## The converter study
+
+Before any converter layout, the design's own study is code in `analysis/`, with numpy and scipy.
+
+| command | what it prints |
+|---|---|
+| `python3 analysis/sizing.py` | the unit side chosen from the sensor range (10.4 um), the sizing table at tt, ss and ff from the kit's MIM model, the LSB voltages, kT/C and the budgets |
+| `python3 analysis/sar.py INPUT` | `enob`, `dnl_max_lsb`, `inl_max_lsb` and `gain_error_pct` of the behavioural SAR loop fed with the measured capacitors of both arrays, the parasitics, the comparator noise and the leakage drift |
+
+`analysis/cdc_model.py` is the behavioural model. It solves the four floating nodes from charge conservation at each bit step, apart from equation (4), which `analysis/sizing.py` evaluates. The SAR loop drives it with a coherent sine of 4096 samples and 127 cycles over 3.0 pF plus and minus 2.95 pF for ENOB, and with a ramp from 0 to 6 pF of 64 steps per LSB for DNL and INL. It applies plus and minus 25 mV of offset and keeps the worse result. With `mismatch_samples` in its input it draws fixed-seed unit mismatch for X and Y apart and reports the mean plus 3 sigma of DNL and INL. `tests/cases/sar/nominal.txt` is a reference input and documents the names. `doc/hand_analysis.md` gives the figures and the command that made each.
+
+On the nominal input the loop gives ENOB 9.68, DNL 0.19 LSB and INL 0.21 LSB at 3 sigma over 40 samples (`python3 analysis/sar.py tests/cases/sar/nominal.txt`). The sar bench of the core, which measures these inputs on the extracted netlist, comes with the core in release 0.2.
+
 ## Setting up
 
 You need Magic 8.3, Netgen, KLayout, xschem 3.4, ngspice 45, `tclsh`, Python 3 with numpy, scipy, pytest and klayout, the sky130A kit under `$PDK_ROOT`, and the sign-off tool `signoff`. Every package that the requirements name is served on this machine, so none is replaced.
@@ -233,16 +246,20 @@ LVS of the two lone rings stays open with a reason that starts with `tool:`, bec
 | `tests/test_rings.py` | the ring check on small layouts built by `tests/cases/rings/make_cases.py` (each rule passing and failing, faults in the first and in the second array or group, unreadable inputs) |
 | `tests/test_characterisation.py` | the gate's on-resistance and the mirrors' ratio against single kit devices at tt, ss and ff, a 1:3 mirror and an unequal pair planted in `tests/cases/characterisation/`, and a missing netlist |
 | `tests/test_faults.py` | the patches say that they are deliberate test bugs, and the spacing cut breaks the capm spacing |
+| `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.4 um and the failure of 10.3 um, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
+| `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
+| `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
 
 ## Repository
 
 | path | contents |
 |---|---|
 | `layout/` | `ceral.tcl` (the generators) and one script per signed-off cell |
+| `analysis/` | sizing, behavioural model, SAR loop |
 | `benches/` | ngspice decks |
 | `checks/` | the ring check |
 | `signoff/` | one configuration per design, the locked limits, `pending` |
-| `doc/` | `design_review.rst` |
+| `doc/` | `design_review.rst`, `hand_analysis.md` |
 | `tests/` | the tests, `cases/` (inputs the project writes), `faults/` (patches) |
 
 Built files go to `build/`. GDS, waveforms and extraction output are never committed.
