@@ -160,8 +160,7 @@ def device_lines(text):
     return devices
 
 
-@pytest.mark.parametrize("call, cell, side, groups, grid", LEGAL)
-def test_legal_run_writes_layout_and_netlist(call, cell, side, groups, grid, tmp_path, report):
+def run_legal(call, cell, tmp_path, report):
     result = run_magic(call, tmp_path)
     gds = tmp_path / "out" / "gds" / f"{cell}.gds"
     netlist = tmp_path / "out" / "netlist" / f"{cell}.spice"
@@ -174,6 +173,12 @@ def test_legal_run_writes_layout_and_netlist(call, cell, side, groups, grid, tmp
     data = gds.read_bytes()
     assert data[:4] == b"\x00\x06\x00\x02"
     assert cell in structure_names(data)
+    return netlist
+
+
+@pytest.mark.parametrize("call, cell, side, groups, grid", LEGAL)
+def test_legal_run_writes_layout_and_netlist(call, cell, side, groups, grid, tmp_path, report):
+    netlist = run_legal(call, cell, tmp_path, report)
 
     # Check the subcircuit ports
     text = netlist.read_text()

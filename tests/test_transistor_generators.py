@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from test_generators import CERAL, assert_refused, files_under, run_magic
+from test_generators import CERAL, assert_refused, run_legal
 
 PAIR = "ceral::diff_pair pair nfet"
 MIRROR = "ceral::mirror mirror nfet"
@@ -71,14 +71,7 @@ LEGAL = [
 
 @pytest.mark.parametrize("call, cell, ports, counts", LEGAL)
 def test_legal_run_writes_layout_and_netlist(call, cell, ports, counts, tmp_path, report):
-    result = run_magic(call, tmp_path)
-    gds = tmp_path / "out" / "gds" / f"{cell}.gds"
-    netlist = tmp_path / "out" / "netlist" / f"{cell}.spice"
-    report(f"exit {result.returncode}; files {files_under(tmp_path / 'out')}")
-
-    assert result.returncode == 0, result.stderr
-    assert gds.is_file() and netlist.is_file()
-    text = netlist.read_text()
+    text = run_legal(call, cell, tmp_path, report).read_text()
     assert f".subckt {cell} {ports}" in text.splitlines()
 
     # Count devices by drain, gate and source

@@ -83,7 +83,7 @@ The two commands are:
 | `make test` | builds the layouts and runs the project's tests (`python3 -m pytest -v tests`) |
 | `make check-rings` | builds the layouts and runs the ring check on each of them |
 
-`.ci/run` installs the Python packages, checks that the tools are on the path, creates `$HOME/.xschem`, and then runs `make test`, `make check-rings` and `make`.
+`.ci/run` installs the Python packages (numpy, scipy, pytest and klayout), checks that the tools are on the path, creates `$HOME/.xschem`, and then runs `make test`, `make check-rings` and `make`.
 
 ## Sign-off
 
