@@ -52,7 +52,7 @@ Each transistor generator also stops without writing a file on an unknown device
 
 ### Switch sizing
 
-The reset and s2 switches must conduct at VCM at ss, -40 C and 1.62 V. s2 is in series with the sensor, and its time constant with 6 pF must stay under about 60 ns so that the DAC settles to 0.25 LSB in 0.5 us, which asks for under 15 kOhm. The reset switch charges about 7 pF to 0.25 LSB in 5 us, which asks for under about 85 kOhm. The lvt gate of 4 fingers of 1/0.5 um for each device gives 4.3 kOhm at VCM and 8.7 kOhm at its worst point near 0.95 V at ss, so one size serves both switches. The standard gate of the same size gives 46.8 kOhm at VCM at ss, which fails s2. Figures are from `signoff sim signoff/primitives.toml tgate` at each corner, on the extracted netlist, which holds no wiring resistance.
+The reset and s2 switches must conduct at VCM at ss, -40 C and 1.62 V. s2 is in series with the sensor, and with both s2 switches in the loop the DAC settles to 0.25 LSB in 0.5 us at 6 pF only if each stays at or below 12.7 kOhm at ss (`python3 analysis/sizing.py`). The reset switch charges about 7 pF to 0.25 LSB in 5 us, which takes about 8.4 time constants and so asks for under about 85 kOhm. The lvt gate of 4 fingers of 1/0.5 um for each device gives 4.3 kOhm at VCM and 8.7 kOhm at its worst point near 0.95 V at ss, so one size serves both switches. The standard gate of the same size gives 46.8 kOhm at VCM at ss, which fails s2. Figures are from `signoff sim signoff/primitives.toml tgate` at each corner, on the extracted netlist, which holds no wiring resistance.
 
 The channel length of 0.5 um follows the design rule that every device off across `topx`, `topy`, `cxp` or `cxn` during conversion has L of at least 0.5 um.
 
