@@ -27,13 +27,14 @@ GATE_AGREEMENT = 0.01
 MIRROR_AGREEMENT_PCT = 0.1
 PAIR_AGREEMENT_MV = 0.05
 
-GATE_FIGURES = ("ron_ohm", "ron_std_ohm", "ron_low_ohm", "ron_high_ohm", "ron_peak_ohm")
+GATE_FIGURES = ("ron_ohm", "ron_std_ohm", "ron_low_ohm", "ron_high_ohm", "ron_std_high_ohm", "ron_peak_ohm")
 MIRROR_FIGURES = ("ratio_error_pct", "ratio_error_p_pct")
 
 # Take the cases and the lines they leave out of the schematics
 CASE_CUTS = {
     "mirror_n_one_to_three": ("ceral_mirror_n", ("XM8", "XM9")),
     "pair_n_three_to_four": ("ceral_pair_n", ("XM7",)),
+    "tgate_std_pfet_cut": ("ceral_tgate", ("XP3",)),
 }
 
 # Place single fingers of each gate at each point, a small step apart
@@ -42,6 +43,7 @@ GATE_POINTS = {
     "ron_std_ohm": ("", "vdd/2"),
     "ron_low_ohm": ("_lvt", "0.2"),
     "ron_high_ohm": ("_lvt", "vdd-0.2"),
+    "ron_std_high_ohm": ("", "vdd-0.2"),
 }
 
 GATE_REFERENCE = """* Single fingers of the transmission gates
@@ -56,9 +58,10 @@ Venb enb 0 0
 
 * Carry the step along a sweep
 Vsweep sweep 0 0
-Vsweep_step sweep_step sweep 2m
-Xsweep_n sweep en sweep_step 0 sky130_fd_pr__nfet_01v8_lvt {size}
-Xsweep_p sweep enb sweep_step vdd sky130_fd_pr__pfet_01v8_lvt {size}
+Vsweep_n sweep_n sweep 2m
+Vsweep_p sweep_p sweep 2m
+Xsweep_n sweep en sweep_n 0 sky130_fd_pr__nfet_01v8_lvt {size}
+Xsweep_p sweep enb sweep_p vdd sky130_fd_pr__pfet_01v8_lvt {size}
 
 .control
 op
@@ -69,7 +72,7 @@ let top = v(vdd)
 
 * Find the largest resistance over the supply
 dc vsweep 0 $&top 10m
-let ron_sweep = (v(sweep) - v(sweep_step)) / ({fingers} * i(vsweep_step))
+let ron_sweep = -2m / ({nfet_fingers} * i(vsweep_n) + {pfet_fingers} * i(vsweep_p))
 let ron_peak_ohm = vecmax(ron_sweep)
 echo ron_peak_ohm = $&ron_peak_ohm
 .endc
@@ -162,22 +165,24 @@ def reference(folder, text, corner, figures):
 
 # Divide each step by the current of all fingers of a gate
 
-def gate_expected(folder, corner):
+def gate_expected(folder, corner, nfet_fingers=GATE_FINGERS, pfet_fingers=GATE_FINGERS):
     points = []
     divisions = []
     for name, (flavour, level) in GATE_POINTS.items():
         points += [
             f"V{name} {name} 0 {{{level}}}",
-            f"V{name}_step {name}_step 0 {{{level}+2m}}",
-            f"X{name}_n {name} en {name}_step 0 sky130_fd_pr__nfet_01v8{flavour} {GATE_SIZE}",
-            f"X{name}_p {name} enb {name}_step vdd sky130_fd_pr__pfet_01v8{flavour} {GATE_SIZE}",
+            f"V{name}_n {name}_n 0 {{{level}+2m}}",
+            f"V{name}_p {name}_p 0 {{{level}+2m}}",
+            f"X{name}_n {name} en {name}_n 0 sky130_fd_pr__nfet_01v8{flavour} {GATE_SIZE}",
+            f"X{name}_p {name} enb {name}_p vdd sky130_fd_pr__pfet_01v8{flavour} {GATE_SIZE}",
         ]
         divisions += [
-            f"let {name} = (v({name}_step) - v({name})) / ({GATE_FINGERS} * i(v{name}))",
+            f"let {name} = -2m / ({nfet_fingers} * i(v{name}_n) + {pfet_fingers} * i(v{name}_p))",
             f"echo {name} = $&{name}",
         ]
     text = GATE_REFERENCE.format(
-        points="\n".join(points), divisions="\n".join(divisions), size=GATE_SIZE, fingers=GATE_FINGERS
+        points="\n".join(points), divisions="\n".join(divisions), size=GATE_SIZE,
+        nfet_fingers=nfet_fingers, pfet_fingers=pfet_fingers,
     )
     return reference(folder, text, corner, GATE_FIGURES)
 
@@ -221,6 +226,32 @@ def test_gate_resistance(corner, tmp_path, report):
     pairs = ", ".join(f"{name} {figures[name]:.6g} against {expected[name]:.6g}" for name in GATE_FIGURES)
     report(f"schematic at {corner}: {pairs}")
     assert figures == pytest.approx(expected, rel=GATE_AGREEMENT)
+
+
+# Catch a standard gate with one pfet finger cut
+
+def cut_gate_figures(folder):
+    netlists = (NETLISTS / "ceral_tgate_lvt.spice", CASES / "tgate_std_pfet_cut.spice")
+    return measure(folder, "tgate_ron.sp", netlists, "tt", GATE_FIGURES)
+
+
+# At VCM the nfet carries most of the current, so this figure misses the cut pfet
+@pytest.mark.xfail(strict=True, reason="listed miss: the cut pfet moves ron_std_ohm by 0.13 percent at tt")
+def test_pfet_cut_at_vcm(tmp_path, report):
+    figure = cut_gate_figures(tmp_path)["ron_std_ohm"]
+    clean = gate_expected(tmp_path, "tt")["ron_std_ohm"]
+    report(f"tgate_std_pfet_cut at tt: ron_std_ohm {figure:.6g} against {clean:.6g} clean")
+    assert figure != pytest.approx(clean, rel=GATE_AGREEMENT)
+
+
+def test_pfet_cut_near_vdd(tmp_path, report):
+    figure = cut_gate_figures(tmp_path)["ron_std_high_ohm"]
+    clean = gate_expected(tmp_path, "tt")["ron_std_high_ohm"]
+    cut = gate_expected(tmp_path, "tt", pfet_fingers=GATE_FINGERS - 1)["ron_std_high_ohm"]
+    report(f"tgate_std_pfet_cut at tt: ron_std_high_ohm {figure:.6g} against {clean:.6g} clean "
+           f"and {cut:.6g} with three pfet fingers")
+    assert figure != pytest.approx(clean, rel=GATE_AGREEMENT)
+    assert figure == pytest.approx(cut, rel=GATE_AGREEMENT)
 
 
 # Compare the mirrors with their single fingers

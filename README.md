@@ -105,7 +105,7 @@ The corners and the specification rows are the locked files `signoff/*.limits.to
 
 | bench | deck | what it prints |
 |---|---|---|
-| tgate | `benches/tgate_ron.sp` | `ron_ohm`, the lvt gate's on-resistance at VCM from a 2 mV step, the standard gate's as `ron_std_ohm`, and the lvt gate at 0.2 V, at vdd - 0.2 V and its peak over the supply |
+| tgate | `benches/tgate_ron.sp` | `ron_ohm`, the lvt gate's on-resistance at VCM from a 2 mV step, the standard gate's as `ron_std_ohm`, the lvt gate at 0.2 V, at vdd - 0.2 V and its peak over the supply, and the standard gate at vdd - 0.2 V as `ron_std_high_ohm`, where its pfet carries the current |
 | mirror | `benches/mirror_ratio.sp` | `ratio_error_pct`, the NMOS mirror's output current against four times its 10 uA reference with the output at vdd/2, and the PMOS one as `ratio_error_p_pct` |
 | pair | `benches/pair_offset.sp` | `offset_mv`, the differential gate voltage that balances the drain currents, with 20 uA of tail and both drains held at vdd/2 |
 
@@ -122,6 +122,7 @@ Figures from `signoff run signoff/primitives.toml` and from `signoff sim signoff
 | unit.cap_ff (fF) | 232.1 | 262.2 | 204.1 | none, stretch row |
 | tgate.ron_ohm, lvt at VCM | 1672 | 4325 | 1181 | none, stretch row |
 | tgate.ron_std_ohm, standard at VCM | 5946 | 46840 | 2836 | none |
+| tgate.ron_std_high_ohm, standard at vdd - 0.2 V | 3213 | 5216 | 2498 | none |
 | tgate.ron_peak_ohm, lvt over the supply | 3085 | 8707 | 2119 | none |
 | mirror.ratio_error_pct, NMOS | 1.65 | 0.38 | 2.74 | none, stretch row |
 | mirror.ratio_error_p_pct, PMOS | -0.88 | -1.34 | -0.42 | none |
@@ -155,58 +156,6 @@ The shortest bench of each block was run once outside CI at the four crossings t
 
 No block missed a row or stopped working at a crossing, so none became a row of its own.
 
-### Characterisation benches
-
-| bench | deck | what it prints |
-|---|---|---|
-| tgate | `benches/tgate_ron.sp` | `ron_ohm`, the lvt gate's on-resistance at VCM from a 2 mV step, the standard gate's as `ron_std_ohm`, and the lvt gate at 0.2 V, at vdd - 0.2 V and its peak over the supply |
-| mirror | `benches/mirror_ratio.sp` | `ratio_error_pct`, the NMOS mirror's output current against four times its 10 uA reference with the output at vdd/2, and the PMOS one as `ratio_error_p_pct` |
-| pair | `benches/pair_offset.sp` | `offset_mv`, the differential gate voltage that balances the drain currents, with 20 uA of tail and both drains held at vdd/2 |
-
-Their stretch rows record the figures and limit nothing. The pair's row runs 20 mismatch samples at tt.
-
-### Results
-
-Figures from `signoff run signoff/primitives.toml` and from `signoff sim signoff/primitives.toml BENCH` at each corner, on the extracted netlists.
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| array.weight_error_units | 0.00203 | 0.00180 | 0.00231 | at most 0.02 |
-| array.unit_ff (fF) | 232.7 | 263.0 | 204.9 | none |
-| unit.cap_ff (fF) | 232.1 | 262.2 | 204.1 | none, stretch row |
-| tgate.ron_ohm, lvt at VCM | 1672 | 4325 | 1181 | none, stretch row |
-| tgate.ron_std_ohm, standard at VCM | 5946 | 46840 | 2836 | none |
-| tgate.ron_peak_ohm, lvt over the supply | 3085 | 8707 | 2119 | none |
-| mirror.ratio_error_pct, NMOS | 1.65 | 0.38 | 2.74 | none, stretch row |
-| mirror.ratio_error_p_pct, PMOS | -0.88 | -1.34 | -0.42 | none |
-| pair.offset_mv, mean plus and minus 3 sigma of 20 samples | -11.5 to 10.9 | | | none, stretch row |
-
-| cell | area (um2) |
-|---|---|
-| ceral_mim_unit | 125.19 |
-| ceral_cap_array5 | 10489 |
-| ceral_pair_n | 73.40 |
-| ceral_mirror_n | 125.5 |
-| ceral_mirror_p | 129.7 |
-| ceral_tgate, ceral_tgate_lvt | 64.11 |
-| ceral_ptap_ring | 39.06 |
-| ceral_nwell_ring | 40.96 |
-
-The mirror errors come mostly from the different drain voltages of the reference and the output.
-
-The extracted unit is about 10 fF above the kit's formula C = ca (w + dw) (l + dw) at every corner (222.6, 252.7 and 194.6 fF), because Magic adds the met3-to-met4 overlap under the capm. The offset is the same for every unit, so it leaves the ratios unchanged.
-
-### Corner crossings
-
-The array bench was run once outside CI at the four crossings that the specified ranges allow, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. The array is passive and its model has no temperature or supply term, so only the C corner moves the figures.
-
-| crossing | process | vdd | temperature | R and C | weight_error_units | unit_ff (fF) |
-|---|---|---|---|---|---|---|
-| slow and hot | ss | 1.62 V | 85 C | high | 0.00180 | 263.0 |
-| fast, hot, low supply | ff | 1.62 V | 85 C | low | 0.00231 | 204.9 |
-| slow with low R and C | ss | 1.62 V | -40 C | low | 0.00231 | 204.9 |
-| fast with high R and C | ff | 1.98 V | 85 C | high | 0.00180 | 263.0 |
-
 ### The ring check
 
 R/C extraction cannot see a missing dummy or guard ring, so `make check-rings` runs `checks/rings.py` (KLayout Python) on every layout that holds an array or transistors. It reports each finding on its own line and exits 1, and it exits 2 on a file or cell that it cannot read or a cell with nothing to check.
@@ -234,6 +183,8 @@ It recognises a MIM dummy only by that via3 tie, checks ring closure but not rin
 
 LVS of the two lone rings stays open with a reason that starts with `tool:`, because `signoff` fails a cell whose schematic holds no device. The same ring generator passes LVS inside the pair, mirror and gate cells.
 
+Release 0.1 can't be cut while these two rows stand. A release needs `signoff run --release` to end in SIGNOFF PASS, and these rows keep `primitives:lvs` failing. They are not rows that three attempts showed out of reach, so they can't stand at a release either. The rings are signed off only inside the cells that use them, until `signoff` can match a cell with no device or the rings are dropped from the release's cell list.
+
 ## Tests
 
 `make test` runs these, and each reports what it runs.
@@ -244,11 +195,19 @@ LVS of the two lone rings stays open with a reason that starts with `tool:`, bec
 | `tests/test_array_weights.py` | the bench on planted cases in `tests/cases/` (one group 3 percent heavy, first and last, just past and just inside the limit, two heavy groups in both orders, missing and garbled netlists), and the unit weight against the kit's formula at tt, ss and ff |
 | `tests/test_transistor_generators.py` | the refusals of the pair, mirror, gate and ring generators, their netlists' devices, and the order of units in pairs and mirrors |
 | `tests/test_rings.py` | the ring check on small layouts built by `tests/cases/rings/make_cases.py` (each rule passing and failing, faults in the first and in the second array or group, unreadable inputs) |
-| `tests/test_characterisation.py` | the gate's on-resistance and the mirrors' ratio against single kit devices at tt, ss and ff, a 1:3 mirror and an unequal pair planted in `tests/cases/characterisation/`, and a missing netlist |
+| `tests/test_characterisation.py` | the gate's on-resistance and the mirrors' ratio against single kit devices at tt, ss and ff, a 1:3 mirror, an unequal pair and a standard gate with one pfet finger cut, planted in `tests/cases/characterisation/`, and a missing netlist |
 | `tests/test_faults.py` | the patches say that they are deliberate test bugs, and the spacing cut breaks the capm spacing |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.4 um and the failure of 10.3 um, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
+
+### Listed misses
+
+A case that fails is kept as a strict expected failure, so pytest reports it as `XFAIL` and CI still passes. If such a case starts to pass, pytest fails it, and its row below is removed.
+
+| test | what it misses |
+|---|---|
+| `tests/test_characterisation.py::test_pfet_cut_at_vcm` | the standard gate with one of its four pfet fingers cut. At VCM the nfet carries most of the current, so `ron_std_ohm` moves by only 0.13 percent at tt, inside the test's 1 percent. `test_pfet_cut_near_vdd` catches the same cut in `ron_std_high_ohm`, which moves by 33 percent |
 
 ## Repository
 
