@@ -4,7 +4,10 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml
-CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring
+CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage
+XSCHEM ?= xschem
+XSCHEMRC = xschem/xschemrc
+SCHEMATICS = comparator_stage comparator
 
 # Cells under the ring check, with --matched where rows need end dummies
 RING_CHECKS = \
@@ -14,19 +17,31 @@ RING_CHECKS = \
 	ceral_mirror_n:--matched \
 	ceral_mirror_p:--matched \
 	ceral_tgate: \
-	ceral_tgate_lvt:
+	ceral_tgate_lvt: \
+	comparator:--matched \
+	comparator_stage:--matched
 
-.PHONY: all layouts signoff test check-rings clean
+.PHONY: all layouts schematics signoff test check-rings clean
 
 all: signoff
 
 # Build every layout and netlist
-layouts: $(foreach cell,$(CELLS),build/stamp/$(cell))
+layouts: schematics $(foreach cell,$(CELLS),build/stamp/$(cell))
 
-build/stamp/%: layout/%.tcl layout/ceral.tcl
+build/stamp/%: layout/%.tcl $(wildcard layout/ceral/*.tcl)
 	@mkdir -p build/stamp
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/stamp/$*.log 2>&1 || { cat build/stamp/$*.log; exit 1; }
 	@touch $@
+
+# Netlist the schematics, each with its top level as a .subckt
+schematics: $(foreach cell,$(SCHEMATICS),build/netlist/$(cell).spice)
+
+build/netlist/%.spice: xschem/%.sch $(XSCHEMRC) $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist
+	$(XSCHEM) --rcfile $(XSCHEMRC) -n -s -q -x --no_x --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist $< || { rm -f $@; exit 1; }
+
+# Rebuild the comparator when its input stage changes
+build/netlist/comparator.spice: xschem/comparator_stage.sch
 
 # Sign off every configuration, then print the open items
 signoff: layouts

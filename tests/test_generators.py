@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CERAL = ROOT / "layout" / "ceral.tcl"
+CERAL = ROOT / "layout" / "ceral" / "ceral.tcl"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 MAGICRC = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2
+* StrongARM input stage of the Ceral comparator
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+F {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
+L 4 -80 -30 -60 -30 {}
+T {inp} -55 -34 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=inn dir=in}
+L 4 -80 -10 -60 -10 {}
+T {inn} -55 -14 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=clk dir=in}
+L 4 -80 10 -60 10 {}
+T {clk} -55 6 0 0 0.2 0.2 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=p dir=out}
+L 4 80 -30 60 -30 {}
+T {p} 55 -34 0 1 0.2 0.2 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=q dir=out}
+L 4 80 -10 60 -10 {}
+T {q} 55 -14 0 1 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=vss dir=inout}
+L 4 -80 30 -60 30 {}
+T {vss} -55 26 0 0 0.2 0.2 {}
+T {@symname} -55 -70 0 0 0.3 0.3 {}
+T {@name} 55 55 0 1 0.2 0.2 {}
