@@ -66,8 +66,11 @@ plainly when that test is not built yet. The study itself turned up the further 
      - The noise comes from a .noise run of the input stage at its integration-phase bias, or from trrandom
        sources with those densities, against a budget of 0.31 mV rms. The sar command fails when the noise is
        zero or not a number.
-     - The noise figure compared with the StrongARM hand formula, and a planted 1 mV rms trrandom source at the
-       input recovered within 20 percent. Not built yet (release 0.2).
+     - The comparator bench prints ``noise_uv`` from a ``.noise`` run of ``comparator_stage`` over the
+       integration window (120, 94 and 144 uV at tt, ss and ff after extraction), and its row holds it to 310 uV.
+       ``tests/test_comparator.py`` recovers a planted 1 mV rms trrandom source within 20 percent with the
+       S-curve deck, and fails when the planted noise is zero. Its comparison with the hand formula is a listed
+       miss, at 1.59 times the formula with gamma = 2/3. The sar command is not built yet (release 0.2).
    * - R6
      - The plan gave the ``midx`` parasitic (0.5 Cu, 0.48 LSB) and the MSB error (0.16 percent, 0.8 LSB) the
        whole 0.8 LSB each, yet both land on code 511 to 512 and add to 1.30 LSB. It also left out the ``midx``
@@ -133,7 +136,9 @@ plainly when that test is not built yet. The study itself turned up the further 
        and resize Cu so that 6 pF plus the stray and the offset fits at ff.
      - Every ``cdc_core`` bench and the sar command with the specified stray on each pin, so that 6 pF with the
        stray and the offset must read below 1023 at ff. Not built yet (release 0.2), held as an open item in the
-       sign-off pending list.
+       sign-off pending list. The stray sets the smallest LSB at 1.25 mV (6 pF, ss), and the comparator is held
+       to it by the design's own rows on its bench: noise at most 310 uV, 0.25 LSB, and a decision within 100 ns
+       for 1.25 mV beyond its offset (8.1 ns at ss after extraction).
    * - S3
      - The DNL budget gives 0.19 LSB to unit mismatch at 3 sigma, but the sar command uses weights measured once
        on the nominal extracted netlist and the DNL row has no Monte Carlo samples. A nominal 0.75 LSB passes

@@ -26,9 +26,9 @@ class SpiceError(RuntimeError):
     pass
 
 
-# Write the corner header as signoff does
+# Write the corner header as signoff does, with mismatch on when a seed is given
 
-def header(corner, cells):
+def header(corner, cells, seed=None):
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     chosen = CORNERS[corner]
     continuous = [
@@ -43,11 +43,13 @@ def header(corner, cells):
         kit / "rescap" / f"{chosen['rescap']}.spice",
         kit / "rescap" / f"{chosen['rescap']}__lin.spice",
     ]
+    switches = [switch if seed is None or not switch.startswith("MC_MM_SWITCH=") else "MC_MM_SWITCH=1"
+                for switch in SWITCHES]
     lines = [
-        f"* run at {corner}",
-        *(f".param {switch}" for switch in SWITCHES),
+        f"* run at {corner}" + ("" if seed is None else f", mismatch sample of seed {seed}"),
+        *(f".param {switch}" for switch in switches),
         *(f".include {path}" for path in includes),
-        ".option seed=1",
+        f".option seed={1 if seed is None else seed}",
         f".temp {chosen['temp']}",
         f".param vdd={chosen['vdd']}",
         f".include {Path(cells).resolve()}",
@@ -55,13 +57,22 @@ def header(corner, cells):
     return "\n".join(lines) + "\n"
 
 
+# Include several netlists through one file
+
+def cells(folder, *netlists):
+    joined = Path(folder) / "cells.spice"
+    includes = "".join(f".include {Path(netlist).resolve()}\n" for netlist in netlists)
+    joined.write_text("* Cells of one run\n" + includes)
+    return joined
+
+
 # Run a bench on a cell netlist and return its figures
 
-def run(bench, cells, corner="tt", figures=("unit_ff", "weight_error_units")):
+def run(bench, cells, corner="tt", figures=("unit_ff", "weight_error_units"), seed=None):
     body = Path(bench).read_text().split("\n", 1)[1]
     with tempfile.TemporaryDirectory(prefix="ceral-spice-") as folder:
         Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "run.sp").write_text(header(corner, cells) + body)
+        Path(folder, "run.sp").write_text(header(corner, cells, seed) + body)
         done = subprocess.run(
             ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True
         )

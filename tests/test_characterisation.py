@@ -140,19 +140,10 @@ echo offset_mv = $&offset_mv
 """
 
 
-# Include several netlists through one file
-
-def cells(folder, *netlists):
-    joined = folder / "cells.spice"
-    includes = "".join(f".include {Path(netlist).resolve()}\n" for netlist in netlists)
-    joined.write_text("* Cells of one run\n" + includes)
-    return joined
-
-
 # Run a bench on the cells
 
 def measure(folder, bench, netlists, corner, figures):
-    return spice.run(BENCHES / bench, cells(folder, *netlists), corner, figures)
+    return spice.run(BENCHES / bench, spice.cells(folder, *netlists), corner, figures)
 
 
 # Run a reference deck on no cells
@@ -160,7 +151,7 @@ def measure(folder, bench, netlists, corner, figures):
 def reference(folder, text, corner, figures):
     deck = folder / "reference.sp"
     deck.write_text(text)
-    return spice.run(deck, cells(folder), corner, figures)
+    return spice.run(deck, spice.cells(folder), corner, figures)
 
 
 # Divide each step by the current of all fingers of a gate

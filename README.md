@@ -2,7 +2,7 @@
 
 Ceral is a library of Magic Tcl layout generators for SKY130 (sky130A), and a fully differential 10-bit charge-redistribution capacitance-to-digital converter (CDC) core built from them. The converter compares a floating sensor capacitor Cx against two split binary arrays of cap_mim_m3_1 units, X and Y, with a dynamic latch comparator between their top plates. Linearity and dynamic range come from the arrays, so the unit capacitor and its common-centroid array are the first cells of the library.
 
-Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port commands, and its SPICE subcircuit is written from the same parameters by a separate code path. No kit cell is read or copied, and the kit's device generators are not called. Every cell is then judged by `signoff` after extraction at the tt, ss and ff corners.
+Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port commands. The primitives' SPICE subcircuits are written from the same parameters by a separate code path, and the comparator's reference is an xschem schematic drawn apart from its generator. No kit cell is read or copied, and the kit's device generators are not called. Every cell is then judged by `signoff` after extraction at the tt, ss and ff corners.
 
 ## Cells
 
@@ -17,6 +17,8 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_tgate_lvt | `ceral::tgate` | `layout/tgate_lvt.tcl` | the same in the lvt devices, for the reset and s2 switches |
 | ceral_ptap_ring | `ceral::ptap_ring` | `layout/ptap_ring.tcl` | p-tap ring, 5 by 5 um inside, 0.5 um wide |
 | ceral_nwell_ring | `ceral::nwell_ring` | `layout/nwell_ring.tcl` | n-tap ring in n-well, 5 by 5 um inside, 0.5 um wide |
+| comparator | `ceral::comparator` | `layout/comparator.tcl` | the converter's StrongARM comparator with its SR latch |
+| comparator_stage | `ceral::comparator_stage` | `layout/comparator_stage.tcl` | the comparator's tail and input pair alone, for the noise bench |
 
 ### Ports
 
@@ -31,6 +33,11 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_mirror_n, ceral_mirror_p | ref, out, s, body | met1 | reference (drain and every gate), output, source, the ring |
 | ceral_tgate, ceral_tgate_lvt | a, b, en, enb, vdd, vss | met1 | the switched pair, nfet and pfet gates, n-well ring, p-tap ring |
 | ceral_ptap_ring, ceral_nwell_ring | tap | met1 | the ring |
+| comparator | inp, inn | met2 | inputs, on `topx` and `topy` in the core, at VCM |
+| comparator | clk | met2 | clock, reset while low, evaluates on the rising edge |
+| comparator | outp, outn | met2 | decision, outp high when inp is above inn, held until the next evaluation |
+| comparator | vdd, vss | met2 | supply, the n-well rings and the p-tap rings |
+| comparator_stage | inp, inn, clk, p, q, vss | met2 | inputs, tail gate, drains of the input pair, ground |
 
 ### The array
 
@@ -56,6 +63,25 @@ The reset and s2 switches must conduct at VCM at ss, -40 C and 1.62 V. s2 is in 
 
 The channel length of 0.5 um follows the design rule that every device off across `topx`, `topy`, `cxp` or `cxn` during conversion has L of at least 0.5 um.
 
+### The comparator
+
+The comparator is a StrongARM latch followed by an SR latch, in nfet_01v8 and pfet_01v8. While `clk` is low, PMOS reset devices hold the input pair's drains (p, q) and the latch nodes (x, y) at vdd. On the rising edge the tail turns on and the input pair discharges p and q at rates set by `inp` and `inn`. Once p and q have fallen by about a threshold, the cross-coupled NMOS conduct and the cross-coupled pairs regenerate x and y. Inverters buffer x and y into a NOR SR latch, which holds `outp` and `outn` through the reset until the next evaluation. The inverters keep the latch's state off x and y, because a NAND latch on x and y gave the comparator a memory of its last decision.
+
+| device | size | sets |
+|---|---|---|
+| tail | nfet_01v8, 4 fingers of 1/2 um | the integration current, so the decision time and the energy |
+| input pair | nfet_01v8, 16 fingers of 4/0.5 um a side, ABBA | the noise and the offset |
+| cross-coupled NMOS | nfet_01v8, 4 fingers of 2/0.5 um a side | regeneration, and the offset after the pair's gain |
+| cross-coupled PMOS | pfet_01v8, 4 fingers of 2/0.5 um a side, ABBA | regeneration |
+| reset | pfet_01v8, one of 1.5/0.15 um on each of p, q, x and y | the reset |
+| inverters, NOR latch | nfet_01v8 of 1.5/0.15 um, pfet_01v8 of 3/0.15 um | the hold |
+
+The input pair is sized for noise. Its noise falls with the capacitance on p and q and with the pair's overdrive, so the pair is wide and the tail is weak, which keeps the pair near weak inversion. In draft decks on the schematic, outside the repository, 8 fingers of 2/0.5 um a side gave 400 to 455 uV at the three corners and 8 fingers of 4/0.5 um gave 250 to 290 uV, where the budget is 310 uV. The sizes above give 165, 134 and 192 uV on the schematic and 120, 94 and 144 uV after extraction. They cost input capacitance, which adds to the top-plate parasitic that the sizing takes as 0.3 pF. An AC run of the extracted comparator at 1 MHz, outside CI, gave 89 fF on each input with `clk` low and 262 to 275 fF with `clk` high.
+
+At ss, -40 C and 1.62 V the input stage still has headroom. An operating-point run of `comparator_stage` on the schematic netlist at the start of integration (drains at vdd, inputs at VCM) puts the tail node at 0.11 V, and each input device at 31 mV below its threshold with 1.51 V across it, so the pair works in weak inversion at 1.9 uA a finger. At tt the figures are 0.22 V, 0.6 mV above the threshold and 3.1 uA, and at ff 0.33 V, 30 mV above and 4.2 uA. The decision time at ss is 8.1 ns, against 100 ns allowed.
+
+The layout is a stack of blocks centred on one axis, each in its own guard ring. From the bottom they are the tail row under the input pair (the same two rows as `comparator_stage`), the cross-coupled NMOS, the cross-coupled PMOS with the reset devices, the latch's PMOS and the latch's NMOS. The input pair is drawn by the pair generator's row procedure. The cross-coupled NMOS have separate sources (p and q), so they are two strips side by side, the second drawn as the first turned through 180 degrees. Each reset device has its own strip, and the two strips of a pair are mirror images, so p and q, and x and y, sit alike under the clock bar. Every row ends in dummy gates. Every met1 track and gate bar runs out of its block to a met2 column of its net, the nets of the `inp` half in a channel on the left and those of the `inn` half in a mirrored channel on the right, and the supplies, the clock and the tail in both. Lines stay at their own height and columns stand apart, so a line meets only its own column, where a via joins them. An earlier draft with both reset devices of p and q in one row had 1.96 mV of offset after extraction without mismatch, because p lay next to the clock bar and q did not. The mirrored strips bring it to 0.07 mV.
+
 ## The converter study
 
 Before any converter layout, the design's own study is code in `analysis/`, with numpy and scipy.
@@ -75,11 +101,11 @@ You need Magic 8.3, Netgen, KLayout, xschem 3.4, ngspice 45, `tclsh`, Python 3 w
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`.
 
-The two commands are:
+The commands are:
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist into `build/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | builds every layout and netlist into `build/` (the schematics are netlisted by xschem in batch), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make test` | builds the layouts and runs the project's tests (`python3 -m pytest -v tests`) |
 | `make check-rings` | builds the layouts and runs the ring check on each of them |
 
@@ -90,7 +116,7 @@ The two commands are:
 | configuration | design | contents |
 |---|---|---|
 | `signoff/primitives.toml` | primitives of release 0.1 | the nine cells, the array and unit benches, the characterisation benches, four faults |
-| `signoff/cdc.toml` | converter core of release 0.2 | comparator, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
+| `signoff/cdc.toml` | converter core of release 0.2 | comparator and its input stage, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
 | `signoff/vbuf.toml` | VCM buffer of release 0.3 | the two-stage Miller op-amp and its two benches |
 
 The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.3 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason.
@@ -156,6 +182,44 @@ The shortest bench of each block was run once outside CI at the four crossings t
 
 No block missed a row or stopped working at a crossing, so none became a row of its own.
 
+### The comparator bench
+
+`benches/comparator_offset.sp` clocks the comparator every 15 ns and prints these figures. `signoff` runs it at tt, ss and ff and on 40 mismatch samples at tt.
+
+| figure | how it is found | row |
+|---|---|---|
+| `offset_mv` | a binary search of 12 steps over plus and minus 40 mV of differential input, two clock cycles a step with alterparam, deciding from `outp` after the second. The bench fails, with no figure, when the decisions at -40 mV and +40 mV do not differ | `offset`, mean plus and minus 3 sigma within 25 mV |
+| `decision_ns` | clock edge to output, both crossing vdd/2, for an input 1.25 mV beyond the offset after a cycle 1.25 mV on the other side, the worse of the two signs | `decision_time`, at most 100 ns |
+| `integration_ns` | clock edge until the common mode of x and y has fallen by 50 mV, at the offset | none |
+| `noise_uv` | a `.noise` run of `comparator_stage` with `clk` at vdd, the inputs at VCM and p and q held at their mean over the integration window, integrated from f_max/1e5 to f_max = 1/(2 T_int) | `comparator_noise`, at most 310 uV |
+| `energy_pj` | charge from vdd over the clock period of one decision at 1.25 mV, times vdd, the worse of the two signs | `comparator_energy`, recorded |
+
+The noise comes from `.noise` because a transient holds no device noise. The integration window is measured on the extracted comparator, and the noise density on the extracted input stage, which is drawn by the same procedure as the comparator's.
+
+Figures from `signoff run signoff/cdc.toml` on the extracted netlists.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| comparator.offset_mv, 40 samples | mean 0.22, sigma 0.85, -2.32 to 2.76 | | | within 25 |
+| comparator.offset_mv, no mismatch | 0.07 | 0.13 | 0.07 | |
+| comparator.decision_ns | 5.07 | 8.14 | 3.89 | at most 100 |
+| comparator.integration_ns | 2.12 | 3.38 | 1.60 | none |
+| comparator.noise_uv | 119.9 | 94.0 | 143.7 | at most 310 |
+| comparator.energy_pj | 1.65 | 1.13 | 2.47 | none, stretch row |
+| comparator.area_um2 | 2880 | | | none |
+| comparator_stage.area_um2 | 432 | | | none |
+
+The comparator's bench was also run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners, without mismatch. The R and C corner moves only the kit's resistors and capacitors, which the comparator does not hold, so the low and high R and C crossings repeat the ss and ff figures.
+
+| crossing | process | vdd | temperature | R and C | offset_mv | decision_ns | integration_ns | noise_uv | energy_pj |
+|---|---|---|---|---|---|---|---|---|---|
+| slow and hot | ss | 1.62 V | 85 C | high | 0.05 | 8.54 | 3.66 | 134.2 | 1.14 |
+| fast, hot, low supply | ff | 1.62 V | 85 C | low | 0.07 | 6.08 | 2.60 | 142.8 | 1.43 |
+| slow with low R and C | ss | 1.62 V | -40 C | low | 0.13 | 8.14 | 3.38 | 94.0 | 1.13 |
+| fast with high R and C | ff | 1.98 V | 85 C | high | 0.07 | 3.89 | 1.60 | 143.7 | 2.47 |
+
+No row is missed at a crossing. The comparator runs the bench 43 times in `signoff run signoff/cdc.toml`, and its fault runs it 40 times more.
+
 ### The ring check
 
 R/C extraction cannot see a missing dummy or guard ring, so `make check-rings` runs `checks/rings.py` (KLayout Python) on every layout that holds an array or transistors. It reports each finding on its own line and exits 1, and it exits 2 on a file or cell that it cannot read or a cell with nothing to check.
@@ -164,7 +228,7 @@ R/C extraction cannot see a missing dummy or guard ring, so `make check-rings` r
 |---|---|
 | missing dummy, MIM unit | every active unit of an array has a unit at the array's pitch on all eight sites around it (a unit whose bottom plate is tied to its top by a via3 is a dummy) |
 | missing guard ring | every NMOS group lies inside a hole of a closed p-tap ring, and every PMOS group inside a closed n-tap ring in n-well |
-| missing dummy, transistor row | with `--matched` (pairs and mirrors), the first and last gate of every row are dummies, with gate and both sides on one net |
+| missing dummy, transistor row | with `--matched` (pairs, mirrors and both comparator cells), the first and last gate of every row are dummies, with gate and both sides on one net |
 
 It recognises a MIM dummy only by that via3 tie, checks ring closure but not ring width or contacts, and follows ties up to met2.
 
@@ -176,8 +240,11 @@ It recognises a MIM dummy only by that via3 tie, checks ring closure but not rin
 | a missing dummy ring | `tests/faults/missing_dummy_ring.patch` skips the ring sites in the array generator | the ring check, "missing dummy" |
 | a missing guard ring | `tests/faults/missing_guard_ring.patch` skips the ring in the pair generator | the ring check, "missing guard ring" |
 | missing transistor dummies | `tests/faults/missing_transistor_dummies.patch` generates the pair with no dummies, in layout and netlist alike | the ring check with `--matched`, "missing dummy" |
+| an input device at twice its width | `tests/faults/comparator_double_width.patch` gives the `inp` device 32 fingers against 16, in the schematic and the layout alike | not caught, listed in `signoff/pending` |
 
 `tests/test_faults.py` also applies the spacing cut to a copy and finds capm shapes closer than 0.84 um in the rebuilt array, and none in the clean one.
+
+The doubled input device is a fault of `signoff/cdc.toml`, expected to fail `spec:offset`. It passes LVS, and over 40 samples at tt it moves the offset to a mean of -13.2 mV with a sigma of 0.90 mV, so mean minus 3 sigma is -15.9 mV, inside the row's 25 mV. The doubled device brings twice its drain capacitance to p along with twice the current, so p falls only a little faster than q. The design is not made weaker to catch it, and the fault stays listed as a miss with these figures.
 
 ### Open items of release 0.1
 
@@ -200,6 +267,7 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.4 um and the failure of 10.3 um, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
+| `tests/test_comparator.py` | the comparator bench at tt, ss and ff on the schematic, the searched offset against a slow input ramp at one mismatch sample, planted offsets of 39 and 41 mV either side, the noise against the StrongARM hand formula, the S-curve of `benches/comparator_scurve.sp` on a planted 1 mV rms trrandom source, a slow latch side on either output, and a missing netlist, a garbled figure, no transition and a zero planted noise, each of which must fail |
 
 ### Listed misses
 
@@ -208,14 +276,16 @@ A case that fails is kept as a strict expected failure, so pytest reports it as 
 | test | what it misses |
 |---|---|
 | `tests/test_characterisation.py::test_pfet_cut_at_vcm` | the standard gate with one of its four pfet fingers cut. At VCM the nfet carries most of the current, so `ron_std_ohm` moves by only 0.13 percent at tt, inside the test's 1 percent. `test_pfet_cut_near_vdd` catches the same cut in `ron_std_high_ohm`, which moves by 33 percent |
+| `tests/test_comparator.py::test_noise_against_hand_formula` | the bench's noise at tt on the schematic is 165.1 uV, 1.59 times the hand formula 4 k T gamma / (g_m T_int) with gamma = 2/3 (103.7 uV), past the test's factor of 1.5. The kit's nfet_01v8 uses tnoimod = 1, and its drain thermal noise alone stands for a gamma of about 1.56 (`doc/hand_analysis.md`, Comparator noise) |
 
 ## Repository
 
 | path | contents |
 |---|---|
-| `layout/` | `ceral.tcl` (the generators) and one script per signed-off cell |
+| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl` and `comparator.tcl`) and one script per signed-off cell |
+| `xschem/` | the comparator's and its input stage's schematics and symbols, and `xschemrc` |
 | `analysis/` | sizing, behavioural model, SAR loop |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, and the S-curve deck that only the tests run |
 | `checks/` | the ring check |
 | `signoff/` | one configuration per design, the locked limits, `pending` |
 | `doc/` | `design_review.rst`, `hand_analysis.md` |

@@ -144,3 +144,27 @@ The MSB group of X alone gives half of the plan's 0.25 LSB, because Y's MSB stay
 | offset at 6 pF | up to 19 LSB | up to 19.91 LSB at ss | rounding in the plan |
 | energy per conversion | about 42 pJ | 58.8 to 78.1 pJ | the plan's figure leaves out the bit trials that are switched back |
 | pin parasitics | (Cpp + Cpn)/4 | up to 0.40 LSB off for 100 fF on one pin at ss and ff | VCM stays 0.9 V while VREF follows vdd |
+
+## Comparator noise
+
+The comparator's noise is checked against the StrongARM hand formula. `python3 -m pytest -v tests/test_comparator.py -k hand_formula` prints every figure in this section, at tt on the schematic netlist, from the offset bench `benches/comparator_offset.sp` and a DC sweep of `comparator_stage`.
+
+While clk is high the input pair discharges p and q, and the latch decides on the charge that the two sides have taken when the cross-coupled NMOS begin to conduct. That is the integration window T_int, which the bench takes from clk crossing vdd/2 until the common mode of x and y has fallen by 50 mV (`integration_ns`). For a small differential input V_id, I_p - I_q = g_m V_id with g_m of one input device, so the difference of charge is g_m V_id T_int. The drain noise of each device has a one-sided density of 4 k T gamma g_m, and integrated over T_int it leaves a charge of variance 2 k T gamma g_m T_int. The two devices are independent, so the difference of charge has twice that variance, and referred to the input
+
+    v_n^2 = 4 k T gamma g_m T_int / (g_m T_int)^2 = 4 k T gamma / (g_m T_int)
+
+with gamma = 2/3 for a long device in saturation. The same figure follows from the pair's input density 8 k T gamma / g_m over the noise bandwidth 1/(2 T_int) of an integration over T_int, which is why the bench integrates its `.noise` run of `comparator_stage` up to f_max = 1/(2 T_int). It starts five decades lower, so that flicker noise counts as well.
+
+The stage is held at the mean common mode of p and q over the window, which the bench prints as `stage_bias_v`. After the clock edge p and q first rise about 0.3 V above vdd through the clock's coupling, so that mean sits close to vdd. The test takes g_m as d(I_p - I_q)/dV_id at V_id = 0 with the drains held there.
+
+| figure | tt |
+|---|---|
+| drain bias `stage_bias_v` | 1.680 V |
+| g_m of one input device (16 fingers of 4/0.5 um) | 0.9864 mS |
+| T_int `integration_ns` | 1.041 ns |
+| hand formula, gamma = 2/3 | 103.7 uV |
+| bench `noise_uv` | 165.1 uV |
+| bench over hand formula | 1.59 |
+| gamma that would match the bench | 1.69 |
+
+The bench reads 1.59 times the hand formula, past the test's factor of 1.5, so the test is a listed miss. The formula is not wrong in its form: the kit's nfet_01v8 uses the BSIM4 thermal noise model with tnoimod = 1, and at L = 0.5 um, deep in saturation with nearly 1.5 V from drain to source, it gives more than 4 k T (2/3) g_m. Adding a summary count of 1 to the bench's noise command (`noise v(op,on) vsdiff dec 20 $fmin $fmax 1`) lists the share of each device: the drain thermal noise of the 32 input devices carries 92 percent of the noise power and their flicker noise 8 percent, and the tail carries none, because it is common to both sides. The thermal noise alone therefore stands for a gamma of about 1.56. The hand formula with gamma = 2/3 understates this comparator's noise, and the budget of 0.31 mV rms is held to the bench's figure (165, 133 and 192 uV at tt, ss and ff), not to the formula.
