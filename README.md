@@ -78,7 +78,7 @@ The comparator is a StrongARM latch followed by an SR latch, in nfet_01v8 and pf
 
 The input pair is sized for noise. Its noise falls with the capacitance on p and q and with the pair's overdrive, so the pair is wide and the tail is weak, which keeps the pair near weak inversion. In draft decks on the schematic, outside the repository, 8 fingers of 2/0.5 um a side gave 400 to 455 uV at the three corners and 8 fingers of 4/0.5 um gave 250 to 290 uV, where the budget is 310 uV. The sizes above give 165, 134 and 192 uV on the schematic and 120, 94 and 144 uV after extraction. They cost input capacitance, which adds to the top-plate parasitic that the sizing takes as 0.3 pF. An AC run of the extracted comparator at 1 MHz, outside CI, gave 89 fF on each input with `clk` low and 262 to 275 fF with `clk` high.
 
-At ss, -40 C and 1.62 V the input stage still has headroom. An operating-point run of `comparator_stage` on the schematic netlist at the start of integration (drains at vdd, inputs at VCM) puts the tail node at 0.11 V, and each input device at 31 mV below its threshold with 1.51 V across it, so the pair works in weak inversion at 1.9 uA a finger. At tt the figures are 0.22 V, 0.6 mV above the threshold and 3.1 uA, and at ff 0.33 V, 30 mV above and 4.2 uA. The decision time at ss is 8.1 ns, against 100 ns allowed.
+At ss, -40 C and 1.62 V the input stage still has headroom. An operating-point run of `comparator_stage` at the start of integration (drains at vdd, inputs at VCM), on a netlist with the schematic's devices and outside CI, puts the tail node at 0.11 V, and each input device at 31 mV below its threshold with 1.51 V across it, so the pair works in weak inversion at 1.9 uA a finger. At tt the figures are 0.22 V, 0.6 mV above the threshold and 3.1 uA, and at ff 0.33 V, 30 mV above and 4.2 uA. The decision time at ss is 8.1 ns, against 100 ns allowed.
 
 The layout is a stack of blocks centred on one axis, each in its own guard ring. From the bottom they are the tail row under the input pair (the same two rows as `comparator_stage`), the cross-coupled NMOS, the cross-coupled PMOS with the reset devices, the latch's PMOS and the latch's NMOS. The input pair is drawn by the pair generator's row procedure. The cross-coupled NMOS have separate sources (p and q), so they are two strips side by side, the second drawn as the first turned through 180 degrees. Each reset device has its own strip, and the two strips of a pair are mirror images, so p and q, and x and y, sit alike under the clock bar. Every row ends in dummy gates. Every met1 track and gate bar runs out of its block to a met2 column of its net, the nets of the `inp` half in a channel on the left and those of the `inn` half in a mirrored channel on the right, and the supplies, the clock and the tail in both. Lines stay at their own height and columns stand apart, so a line meets only its own column, where a via joins them. An earlier draft with both reset devices of p and q in one row had 1.96 mV of offset after extraction without mismatch, because p lay next to the clock bar and q did not. The mirrored strips bring it to 0.07 mV.
 
@@ -218,7 +218,9 @@ The comparator's bench was also run once outside CI at the four crossings, with 
 | slow with low R and C | ss | 1.62 V | -40 C | low | 0.13 | 8.14 | 3.38 | 94.0 | 1.13 |
 | fast with high R and C | ff | 1.98 V | 85 C | high | 0.07 | 3.89 | 1.60 | 143.7 | 2.47 |
 
-No row is missed at a crossing. The comparator runs the bench 43 times in `signoff run signoff/cdc.toml`, and its fault runs it 40 times more.
+No row is missed at a crossing.
+
+The comparator takes most of CI's time. `signoff run signoff/cdc.toml` runs its bench 43 times and the double-width fault 40 times more. In one run of `.ci/run` on a clean clone held to 2 cores, which took 13.4 minutes, the spec check of `signoff/cdc.toml` took 161 s, its faults check 388 s, and `tests/test_comparator.py` about 140 s of the 221 s of `make test`.
 
 ### The ring check
 
