@@ -290,15 +290,11 @@ proc ceral::stack_blocks {blocks} {
     return [list $lines [expr {$edge + $well_margin}]]
 }
 
-proc ceral::check_comparator_name {name} {
-    ceral::check_cell_name $name
-}
-
 # Draw the input stage alone, for the noise bench
 
 proc ceral::comparator_stage {name outdir} {
     variable channel_margin
-    ceral::check_comparator_name $name
+    ceral::check_cell_name $name
     ceral::new_cell $name
     lassign [ceral::stack_blocks [list [ceral::stage_rows] p vss]] lines edge
     set columns {vss {both 0} clk {both 1} tail {both 2} inp {left 3} inn {right 3} p {left 4} q {right 4}}
@@ -315,7 +311,7 @@ proc ceral::comparator_stage {name outdir} {
 
 proc ceral::comparator {name outdir} {
     variable channel_margin
-    ceral::check_comparator_name $name
+    ceral::check_cell_name $name
     ceral::new_cell $name
     lassign [ceral::latch_rows] ncross pmos logic_p logic_n
     set blocks [list [ceral::stage_rows] p vss $ncross p vss $pmos n vdd $logic_p n vdd $logic_n p vss]

@@ -317,7 +317,8 @@ proc ceral::diff_pair {name device width length fingers dummies pattern ring out
     set units [ceral::pair_units $fingers $pattern]
 
     ceral::new_cell $name
-    set row [ceral::pair_row 0 0 $device $width $length $units $dummies {d1 d1 d2 d2 g1 g1 g2 g2 s s}]
+    lassign [ceral::unit_row $units {A d1 B d2} {A g1 B g2} $dummies s] gates regions
+    set row [ceral::draw_row 0 0 $device $width $length $gates $regions {d1 s d2} g1 g2]
     set ring_box [ceral::ring_around $row $ring [dict get [ceral::device_layers $device] well]]
     ceral::track_pin d1 $row d1 1
     ceral::track_pin d2 $row d2 2
@@ -328,18 +329,6 @@ proc ceral::diff_pair {name device width length fingers dummies pattern ring out
     ceral::write_gds $name $outdir
     ceral::unit_netlist $name {d1 d2 g1 g2 s body} $device $width $length $units \
         {A d1 B d2} {A g1 B g2} $dummies $outdir
-}
-
-# Draw a pair's row at (x0, y0) on the nets given for d1, d2, g1, g2 and s
-
-proc ceral::pair_row {x0 y0 device width length units dummies nets} {
-    set drains [list A [dict get $nets d1] B [dict get $nets d2]]
-    set gate_of [list A [dict get $nets g1] B [dict get $nets g2]]
-    set source [dict get $nets s]
-    lassign [ceral::unit_row $units $drains $gate_of $dummies $source] gates regions
-    set tracks [list [dict get $nets d1] $source [dict get $nets d2]]
-    return [ceral::draw_row $x0 $y0 $device $width $length $gates $regions $tracks \
-        [dict get $nets g1] [dict get $nets g2]]
 }
 
 proc ceral::unit_netlist {name ports device width length units drains gate_of dummies outdir} {

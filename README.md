@@ -80,7 +80,7 @@ The input pair is sized for noise. Its noise falls with the capacitance on p and
 
 At ss, -40 C and 1.62 V the input stage still has headroom. An operating-point run of `comparator_stage` at the start of integration (drains at vdd, inputs at VCM), on a netlist with the schematic's devices and outside CI, puts the tail node at 0.11 V, and each input device at 31 mV below its threshold with 1.51 V across it, so the pair works in weak inversion at 1.9 uA a finger. At tt the figures are 0.22 V, 0.6 mV above the threshold and 3.1 uA, and at ff 0.33 V, 30 mV above and 4.2 uA. The decision time at ss is 8.1 ns, against 100 ns allowed.
 
-The layout is a stack of blocks centred on one axis, each in its own guard ring. From the bottom they are the tail row under the input pair (the same two rows as `comparator_stage`), the cross-coupled NMOS, the cross-coupled PMOS with the reset devices, the latch's PMOS and the latch's NMOS. The input pair is drawn by the pair generator's row procedure. The cross-coupled NMOS have separate sources (p and q), so they are two strips side by side, the second drawn as the first turned through 180 degrees. Each reset device has its own strip, and the two strips of a pair are mirror images, so p and q, and x and y, sit alike under the clock bar. Every row ends in dummy gates. Every met1 track and gate bar runs out of its block to a met2 column of its net, the nets of the `inp` half in a channel on the left and those of the `inn` half in a mirrored channel on the right, and the supplies, the clock and the tail in both. Lines stay at their own height and columns stand apart, so a line meets only its own column, where a via joins them. An earlier draft with both reset devices of p and q in one row had 1.96 mV of offset after extraction without mismatch, because p lay next to the clock bar and q did not. The mirrored strips bring it to 0.07 mV.
+The layout is a stack of blocks centred on one axis, each in its own guard ring. From the bottom they are the tail row under the input pair (the same two rows as `comparator_stage`), the cross-coupled NMOS, the cross-coupled PMOS with the reset devices, the latch's PMOS and the latch's NMOS. The input pair is built from the same unit row as the pair generator's, ABBA with two dummies at each end. The cross-coupled NMOS have separate sources (p and q), so they are two strips side by side, the second drawn as the first turned through 180 degrees. Each reset device has its own strip, and the two strips of a pair are mirror images, so p and q, and x and y, sit alike under the clock bar. Every row ends in dummy gates. Every met1 track and gate bar runs out of its block to a met2 column of its net, the nets of the `inp` half in a channel on the left and those of the `inn` half in a mirrored channel on the right, and the supplies, the clock and the tail in both. Lines stay at their own height and columns stand apart, so a line meets only its own column, where a via joins them. An earlier draft with both reset devices of p and q in one row had 1.96 mV of offset after extraction without mismatch, because p lay next to the clock bar and q did not. The mirrored strips bring it to 0.07 mV.
 
 ## The converter study
 
