@@ -4,7 +4,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml
-CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage
+CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
 SCHEMATICS = comparator_stage comparator
@@ -19,7 +19,8 @@ RING_CHECKS = \
 	ceral_tgate: \
 	ceral_tgate_lvt: \
 	comparator:--matched \
-	comparator_stage:--matched
+	comparator_stage:--matched \
+	cdac:
 
 .PHONY: all layouts schematics signoff test check-rings clean
 

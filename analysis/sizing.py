@@ -57,9 +57,11 @@ BITS = 10
 VCM = 0.9
 SENSOR_RANGE = 6e-12
 SENSOR_POINTS = (0.5e-12, 3e-12, 6e-12)
+CODE_POINTS = (0.0, 3e-12, 6e-12)
 TOP_PARASITIC = 0.3e-12
+PIN_STRAY = 1e-12
 OFFSET = 25e-3
-UNIT_SIDE = 10.4
+UNIT_SIDE = 10.8
 
 # State the budgets of the plan
 NOISE_SHARE_LSB = 0.25
@@ -70,7 +72,8 @@ CONVERSION_TIME = 10.05e-6
 SAMPLE_PERIOD = 100e-6
 SUPPLY_LIMIT = 3e-6
 POWER_SENSOR = 3e-12
-PIN_PARASITIC = 100e-15
+PIN_IMBALANCE = 100e-15
+PIN_SHIFT_CODE = 467
 
 
 # Locate the kit
@@ -203,20 +206,28 @@ def ideal_code(cx, k, cu, cpp=0, cpn=0):
     return int(code) if code.ndim == 0 else code
 
 
+# Add the pins to the top-plate load
+
+def pin_load(cpp, cpn):
+    # Each pin joins its top plate once S2 closes, and equal pins load the difference by their mean
+    return (cpp + cpn) / 2
+
+
 # Convert one LSB to volts
 
-def lsb_voltage(cu, cx, vref, cp=TOP_PARASITIC, k=1.0):
+def lsb_voltage(cu, cx, vref, cp=TOP_PARASITIC, k=1.0, cpp=PIN_STRAY, cpn=PIN_STRAY):
     c_a = array_capacitance(cu)
-    return abs(split_difference(k * cx + cu / LSB_PER_UNIT, k, cx, c_a, cp, vref))
+    return abs(split_difference(k * cx + cu / LSB_PER_UNIT, k, cx, c_a, cp + pin_load(cpp, cpn), vref))
 
 
 # Read 6 pF plus the offset without clipping
 
-def reading(side_um, corner="ff", cx=SENSOR_RANGE, offset=OFFSET, cp=TOP_PARASITIC, root=None):
-    """Input in LSB (real) of cx plus the comparator offset at cx."""
+def reading(side_um, corner="ff", cx=SENSOR_RANGE, offset=OFFSET, cp=TOP_PARASITIC, cpp=PIN_STRAY,
+            cpn=PIN_STRAY, root=None):
+    """Input in LSB (real) of cx with the pin shift, plus the comparator offset at cx."""
     cu = unit_capacitance(side_um, corner, root)
     vref = CORNERS[corner].vdd
-    return float(code_value(cx, 1.0, cu)) + offset / lsb_voltage(cu, cx, vref, cp)
+    return float(code_value(cx, 1.0, cu, cpp, cpn)) + offset / lsb_voltage(cu, cx, vref, cp, cpp=cpp, cpn=cpn)
 
 
 # Test one unit side
@@ -233,7 +244,7 @@ def side_grid(low=5.0, high=20.0):
 
 
 def choose_side(sides=None, corner="ff", root=None):
-    """Smallest side in um on a 0.1 um grid that reads 6 pF plus 25 mV at most 1023."""
+    """Smallest side in um on a 0.1 um grid that reads 6 pF, the pin stray and 25 mV at most 1023."""
     candidates = side_grid() if sides is None else list(sides)
     fitting = [side for side in candidates if fits(side, corner, root)]
     if not fitting:
@@ -262,22 +273,23 @@ def noise_in_lsb(cu, celsius, vref, cp=TOP_PARASITIC):
 
 # Bound the s2 resistance for settling
 
-def settle_capacitance(cu, cx, cp=TOP_PARASITIC):
+def settle_capacitance(cu, cx, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY):
     """Capacitance that multiplies R_s2 in the settling time constant."""
-    # Two s2 switches and Cx in series with the two top plates through ground
-    plates = (array_capacitance(cu) + cp) / 2
-    return 2 * cx * plates / (cx + plates)
+    # In the differential half circuit R_s2 joins a top plate to 2 Cx plus its pin
+    plate = array_capacitance(cu) + cp
+    sensor = 2 * cx + pin_load(cpp, cpn)
+    return plate * sensor / (plate + sensor)
 
 
-def settle_start_lsb(cu, cx, cp=TOP_PARASITIC):
-    # The MSB step reaches the comparator first without Cx, then relaxes through R_s2
+def settle_start_lsb(cu, cx, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY):
+    # The MSB step reaches the comparator first without the sensor side, then relaxes through R_s2
     msb = GROUPS[0] * LSB_PER_UNIT
-    return msb * 2 * cx / (array_capacitance(cu) + cp)
+    return msb * (2 * cx + pin_load(cpp, cpn)) / (array_capacitance(cu) + cp)
 
 
-def settle_resistance(cu, cx, cp=TOP_PARASITIC):
-    time_constants = math.log(settle_start_lsb(cu, cx, cp) / SETTLE_ERROR_LSB)
-    return SETTLE_TIME / (time_constants * settle_capacitance(cu, cx, cp))
+def settle_resistance(cu, cx, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY):
+    time_constants = math.log(settle_start_lsb(cu, cx, cp, cpp, cpn) / SETTLE_ERROR_LSB)
+    return SETTLE_TIME / (time_constants * settle_capacitance(cu, cx, cp, cpp, cpn))
 
 
 # Bound the leakage into a top plate
@@ -289,7 +301,7 @@ def leakage_current(cu, vref):
 
 # Describe the core as capacitors
 
-def core_capacitors(cu, cx, cp=TOP_PARASITIC, cpp=0.0, cpn=0.0):
+def core_capacitors(cu, cx, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY):
     capacitors = [("cxp", "ground", cpp), ("cxn", "ground", cpn), ("cxp", "cxn", cx)]
     for side in "xy":
         top, middle = f"top{side}", f"mid{side}"
@@ -371,7 +383,7 @@ class Core:
 
     SENSOR = (("cxp", "topx"), ("cxn", "topy"))
 
-    def __init__(self, cu, cx, vref, cp=TOP_PARASITIC, cpp=0.0, cpn=0.0):
+    def __init__(self, cu, cx, vref, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY):
         self.capacitors = core_capacitors(cu, cx, cp, cpp, cpn)
         self.sources = {"vref": vref, "vss": 0.0, "vcm": VCM}
         self.voltages = {node: 0.0 for a, b, _ in self.capacitors for node in (a, b)}
@@ -411,7 +423,8 @@ class Core:
 
 # Settle the network at a given code
 
-def network_difference(code, cx, corner, side_um=UNIT_SIDE, cp=TOP_PARASITIC, cpp=0.0, cpn=0.0, root=None):
+def network_difference(code, cx, corner, side_um=UNIT_SIDE, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY,
+                       root=None):
     """V(topx) - V(topy) after sampling and switching the bits of code."""
     core = Core(unit_capacitance(side_um, corner, root), cx, CORNERS[corner].vdd, cp, cpp, cpn)
     core.sample()
@@ -424,7 +437,7 @@ def network_difference(code, cx, corner, side_um=UNIT_SIDE, cp=TOP_PARASITIC, cp
 
 # Find the threshold shift of the pin parasitics
 
-def pin_shift(corner, cpp, cpn, code=431, side_um=UNIT_SIDE, root=None):
+def pin_shift(corner, cpp, cpn, code=PIN_SHIFT_CODE, side_um=UNIT_SIDE, root=None):
     """C_DAC - k Cx at the transition to code, from the network."""
     c_dac = code * unit_capacitance(side_um, corner, root) / LSB_PER_UNIT
     cx = brentq(lambda trial: network_difference(code, trial, corner, side_um, cpp=cpp, cpn=cpn, root=root),
@@ -437,9 +450,19 @@ def pin_shift_formula(corner, cpp, cpn):
     return (cpp * (vref - VCM) + cpn * VCM) / (2 * vref)
 
 
+# Find the common-mode step of the pins
+
+def pin_common_mode(corner, cpp=PIN_STRAY, cpn=PIN_STRAY, cx=POWER_SENSOR, side_um=UNIT_SIDE, root=None):
+    """Mean of V(topx) and V(topy) less VCM once S2 closes."""
+    core = Core(unit_capacitance(side_um, corner, root), cx, CORNERS[corner].vdd, cpp=cpp, cpn=cpn)
+    core.sample()
+    core.connect()
+    return (core.voltages["topx"] + core.voltages["topy"]) / 2 - VCM
+
+
 # Run conversions and count the charge
 
-def charge_balance(cx, corner, side_um=UNIT_SIDE, cp=TOP_PARASITIC, cpp=0.0, cpn=0.0, code=None,
+def charge_balance(cx, corner, side_um=UNIT_SIDE, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY, code=None,
                    periods=3, root=None):
     """Code and the charge per conversion from vref and vcm in the last of several periods.
 
@@ -499,7 +522,8 @@ def label(cx):
 # Report the choice of unit
 
 def print_choice():
-    print("searching the 0.1 um grid for the smallest side that reads 6 pF plus 25 mV at ff")
+    print(f"searching the 0.1 um grid for the smallest side that reads 6 pF, {PIN_STRAY * 1e12:g} pF on each "
+          f"sensor pin and 25 mV at ff")
     side = choose_side()
     show("unit_side_um", side, 1)
     show("unit_limit_um", boundary_side(), 4)
@@ -511,7 +535,7 @@ def print_choice():
 # Report the unit and the codes
 
 def print_sizing(side):
-    print("evaluating the unit and the ideal codes at each corner")
+    print(f"evaluating the unit and the ideal codes at each corner with {PIN_STRAY * 1e12:g} pF on each sensor pin")
     units = {}
     rows = []
     for corner in CORNERS:
@@ -523,21 +547,23 @@ def print_sizing(side):
         show(f"{corner}.cu_ff", cu * 1e15, 2)
         show(f"{corner}.full_scale_pf", LSB_PER_UNIT * cu * 1e12, 3)
         codes = []
-        for cx in (3e-12, SENSOR_RANGE):
-            show(f"{corner}.input_lsb_{label(cx)}", float(code_value(cx, 1.0, cu)), 2)
-            codes.append(ideal_code(cx, 1.0, cu))
+        for cx in CODE_POINTS:
+            show(f"{corner}.input_lsb_{label(cx)}", float(code_value(cx, 1.0, cu, PIN_STRAY, PIN_STRAY)), 2)
+            codes.append(ideal_code(cx, 1.0, cu, PIN_STRAY, PIN_STRAY))
             print(f"{corner}.code_{label(cx)} = {codes[-1]}")
-        print(f"{corner}.code_5p9pf = {ideal_code(5.9e-12, 1.0, cu)}")
+        print(f"{corner}.code_5p9pf = {ideal_code(5.9e-12, 1.0, cu, PIN_STRAY, PIN_STRAY)}")
         rows.append([corner, f"{ca * 1e15:.3f}", f"{dw:.3f}", f"{cu * 1e15:.1f}",
                      f"{LSB_PER_UNIT * cu * 1e12:.2f}", *codes])
-    print_table(["corner", "ca fF/um2", "dw um", "Cu fF", "32 Cu pF", "code 3 pF", "code 6 pF"], rows)
+    print_table(["corner", "ca fF/um2", "dw um", "Cu fF", "32 Cu pF"]
+                + [f"code {cx * 1e12:g} pF" for cx in CODE_POINTS], rows)
     return units
 
 
 # Report the LSB voltage
 
 def print_lsb(units):
-    print("evaluating the differential input of one LSB with 0.3 pF on each top plate")
+    print(f"evaluating the differential input of one LSB with {TOP_PARASITIC * 1e12:g} pF on each top plate "
+          f"and {PIN_STRAY * 1e12:g} pF on each sensor pin")
     rows = []
     for corner, cu in units.items():
         vref = CORNERS[corner].vdd
@@ -552,33 +578,43 @@ def print_lsb(units):
 
 # Compare the two denominators
 
-def print_forms(units):
+def print_forms(units, side):
     print("comparing one LSB from equation (4) as printed with the split form at tt and 3 pF")
     cu = units["tt"]
     vref = CORNERS["tt"].vdd
     cx = 3e-12
     step = cx + cu / LSB_PER_UNIT
     printed = equation_4(step, 1.0, cx, UPPER_UNITS * cu, SCALING_UNITS * cu, LOWER_UNITS * cu, vref)
-    split = split_difference(step, 1.0, cx, array_capacitance(cu), TOP_PARASITIC, vref)
+    split = split_difference(step, 1.0, cx, array_capacitance(cu), TOP_PARASITIC + pin_load(PIN_STRAY, PIN_STRAY),
+                             vref)
+    code = ideal_code(cx, 1.0, cu, PIN_STRAY, PIN_STRAY)
+    network = network_difference(code + 1, cx, "tt", side) - network_difference(code, cx, "tt", side)
     show("tt.printed_load_pf", (UPPER_UNITS + SCALING_UNITS + LOWER_UNITS) * cu * 1e12, 3)
     show("tt.split_load_pf", array_capacitance(cu) * 1e12, 3)
     show("tt.printed_lsb_mv_3pf", printed * 1e3, 3)
     show("tt.split_lsb_mv_3pf", split * 1e3, 3)
-    show("tt.network_lsb_mv_3pf", network_difference(ideal_code(cx, 1.0, cu) + 1, cx, "tt") * 1e3
-         - network_difference(ideal_code(cx, 1.0, cu), cx, "tt") * 1e3, 3)
+    show("tt.network_lsb_mv_3pf", network * 1e3, 3)
 
 
 # Report the shift of the pin parasitics
 
-def print_pins():
-    print("solving the network for the threshold shift of 100 fF on one sensor pin at code 431")
-    show("ideal_code_shift_ff", PIN_PARASITIC / 4 * 1e15, 2)
+def print_pins(side):
+    print(f"solving the network at code {PIN_SHIFT_CODE} for the threshold shift of {PIN_STRAY * 1e12:g} pF "
+          f"on each sensor pin and of {PIN_IMBALANCE * 1e15:g} fF more on one pin")
+    show("ideal_code_shift_ff", 2 * PIN_STRAY / 4 * 1e15, 2)
+    show("ideal_code_imbalance_shift_ff", (2 * PIN_STRAY + PIN_IMBALANCE) / 4 * 1e15, 2)
     rows = []
     for corner in CORNERS:
-        lsb = unit_capacitance(UNIT_SIDE, corner) / LSB_PER_UNIT
-        row = [corner]
-        for name, cpp, cpn in (("cpp", PIN_PARASITIC, 0.0), ("cpn", 0.0, PIN_PARASITIC)):
-            shift = pin_shift(corner, cpp, cpn)
+        lsb = unit_capacitance(side, corner) / LSB_PER_UNIT
+        stray = pin_shift(corner, PIN_STRAY, PIN_STRAY, side_um=side)
+        common = pin_common_mode(corner, side_um=side)
+        show(f"{corner}.stray_shift_ff", stray * 1e15, 2)
+        show(f"{corner}.stray_shift_lsb", stray / lsb, 2)
+        show(f"{corner}.stray_common_mode_mv", common * 1e3, 2)
+        row = [corner, f"{stray * 1e15:.2f}", f"{stray / lsb:.2f}", f"{common * 1e3:+.2f}"]
+        unequal = (("cpp", PIN_STRAY + PIN_IMBALANCE, PIN_STRAY), ("cpn", PIN_STRAY, PIN_STRAY + PIN_IMBALANCE))
+        for name, cpp, cpn in unequal:
+            shift = pin_shift(corner, cpp, cpn, side_um=side)
             formula = pin_shift_formula(corner, cpp, cpn)
             error = (shift - (cpp + cpn) / 4) / lsb
             show(f"{corner}.{name}_shift_ff", shift * 1e15, 2)
@@ -586,19 +622,21 @@ def print_pins():
             show(f"{corner}.{name}_shift_error_lsb", error, 3)
             row += [f"{shift * 1e15:.2f}", f"{formula * 1e15:.2f}", f"{error:+.3f}"]
         rows.append(row)
-    print_table(["corner", "Cpp fF", "Cpp formula fF", "Cpp error LSB", "Cpn fF", "Cpn formula fF",
-                 "Cpn error LSB"], rows)
+    print_table(["corner", "stray fF", "stray LSB", "common mode mV", "Cpp fF", "Cpp formula fF", "Cpp error LSB", "Cpn fF",
+                 "Cpn formula fF", "Cpn error LSB"], rows)
 
 
 # Report the sampled kT/C
 
-def comparator_noise(cu, celsius, cx, cp=TOP_PARASITIC):
-    # The sensor's own kT/C joins the top plates' once S2 closes
-    return math.sqrt(2 * BOLTZMANN * (celsius + KELVIN) / (array_capacitance(cu) + cp + 2 * cx))
+def comparator_noise(cu, celsius, cx, cp=TOP_PARASITIC, cpp=PIN_STRAY, cpn=PIN_STRAY):
+    # The sensor's and the pins' own kT/C join the top plates' once S2 closes
+    load = array_capacitance(cu) + cp + pin_load(cpp, cpn) + 2 * cx
+    return math.sqrt(2 * BOLTZMANN * (celsius + KELVIN) / load)
 
 
 def print_noise(units):
-    print("evaluating kT/C sampled on the top plates (C_A + 0.3 pF each)")
+    print(f"evaluating kT/C sampled on the top plates (C_A + {TOP_PARASITIC * 1e12:g} pF each) and at the "
+          f"comparator with {PIN_STRAY * 1e12:g} pF on each sensor pin")
     rows = []
     for corner, cu in units.items():
         info = CORNERS[corner]
@@ -623,38 +661,43 @@ def print_noise(units):
 # Report the comparator, settling and leakage budgets
 
 def print_budgets(units):
-    print("working out the comparator, settling and leakage budgets at each corner")
+    print(f"working out the comparator, settling and leakage budgets at each corner with {PIN_STRAY * 1e12:g} pF "
+          f"on each sensor pin")
     smallest = min(lsb_voltage(cu, SENSOR_RANGE, CORNERS[corner].vdd) for corner, cu in units.items())
     show("comparator_noise_limit_mv", NOISE_SHARE_LSB * smallest * 1e3, 3)
     rows = []
     for corner, cu in units.items():
         vref = CORNERS[corner].vdd
         offset_codes = OFFSET / lsb_voltage(cu, SENSOR_RANGE, vref)
-        worst = float(code_value(SENSOR_RANGE, 1.0, cu)) + offset_codes
+        worst = float(code_value(SENSOR_RANGE, 1.0, cu, PIN_STRAY, PIN_STRAY)) + offset_codes
+        code = min(math.ceil(worst) - 1, FULL_CODE)
         capacitance = settle_capacitance(cu, SENSOR_RANGE)
         resistance = settle_resistance(cu, SENSOR_RANGE)
         leakage = leakage_current(cu, vref)
         show(f"{corner}.offset_lsb_6pf", offset_codes, 2)
         show(f"{corner}.reading_6pf_offset", worst, 1)
+        print(f"{corner}.code_6pf_offset = {code}")
         show(f"{corner}.settle_capacitance_pf", capacitance * 1e12, 2)
         show(f"{corner}.settle_start_lsb", settle_start_lsb(cu, SENSOR_RANGE), 0)
         show(f"{corner}.settle_tau_ns", resistance * capacitance * 1e9, 1)
         show(f"{corner}.s2_resistance_max_kohm", resistance * 1e-3, 2)
         show(f"{corner}.leakage_max_pa", leakage * 1e12, 0)
-        rows.append([corner, f"{offset_codes:.1f}", f"{worst:.0f}", f"{capacitance * 1e12:.2f}",
+        rows.append([corner, f"{offset_codes:.1f}", f"{worst:.1f}", code, f"{capacitance * 1e12:.2f}",
                      f"{resistance * 1e-3:.1f}", f"{leakage * 1e12:.0f}"])
-    print_table(["corner", "25 mV LSB", "6 pF + 25 mV", "C settle pF", "R_s2 max kOhm", "leak max pA"], rows)
+    print_table(["corner", "25 mV LSB", "6 pF + 25 mV LSB", "code", "C settle pF", "R_s2 max kOhm", "leak max pA"],
+                rows)
 
 
 # Report the charge per conversion
 
-def print_supply():
-    print("running three conversions at 3 pF through the capacitor network and counting charge")
+def print_supply(side):
+    print(f"running three conversions at 3 pF through the capacitor network with {PIN_STRAY * 1e12:g} pF on each "
+          f"sensor pin and counting charge")
     rows = []
     for corner in CORNERS:
         vref = CORNERS[corner].vdd
-        code, from_vref, from_vcm = charge_balance(POWER_SENSOR, corner)
-        _, final_only, _ = charge_balance(POWER_SENSOR, corner, code=code)
+        code, from_vref, from_vcm = charge_balance(POWER_SENSOR, corner, side)
+        _, final_only, _ = charge_balance(POWER_SENSOR, corner, side, code=code)
         current = from_vref / SAMPLE_PERIOD
         print(f"{corner}.network_code_3pf = {code}")
         show(f"{corner}.vref_charge_pc", from_vref * 1e12, 2)
@@ -676,11 +719,11 @@ def main():
     side = print_choice()
     units = print_sizing(side)
     print_lsb(units)
-    print_forms(units)
-    print_pins()
+    print_forms(units, side)
+    print_pins(side)
     print_noise(units)
     print_budgets(units)
-    print_supply()
+    print_supply(side)
     print("the DNL shares come from python3 analysis/sar.py")
     return 0
 

@@ -6,7 +6,9 @@ before any design work, and the fix taken into the design for each, with no limi
 were worked with small ngspice runs on the kit's models and a behavioural SAR model, while cases S1 to S4
 come from a second reading, were worked through on paper without simulation, and are held as open items until the
 parts they touch are built. The last column names the test or run that covers each finding and says
-plainly when that test is not built yet. The study itself turned up the further findings S5 and S6.
+plainly when that test is not built yet. The study itself turned up the further findings S5 and S6. Findings
+T1 to T5 come from the plan's second round, after the specified sensor-pin stray (S2) grew the unit to
+10.8 um.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +36,9 @@ plainly when that test is not built yet. The study itself turned up the further 
      - high
      - A 10.4 um unit (222.6 fF at tt, 194.6 fF at C low), which gives a full scale of 6.23 pF at C low. The sar
        stimulus is given in pF over 0 to 6 pF at every corner.
-     - The sizing and SAR tests read 5.9 pF as 970 and 971 at ff, and the SAR loop takes its stimulus in pF.
-       The sar command on the extracted core at ff is not built yet (release 0.2).
+     - The unit grew again to 10.8 um with the pin stray (S2). The sizing study reads 5.9 pF as 976 at ff with 1
+       pF on each pin, and the SAR loop takes its stimulus in pF. The sar command on the extracted core at ff is
+       not built yet (release 0.2).
    * - R3
      - The PMOS from ``cxp`` to ``vref`` is off across ``topx`` during conversion, and at ff, 85 C and 1.98 V a
        1/0.15 um pfet_01v8 leaks 9.5 nA, always into ``topx``, about 0.47 LSB per us. In a SAR model this drift
@@ -82,9 +85,10 @@ plainly when that test is not built yet. The study itself turned up the further 
        mismatch and 0.1 LSB for leakage. A drawn fringe capacitor of p/31 units between ``midx`` and ``topx``
        can cancel p instead.
      - The SAR test with p = 0.5 Cu and the MSB 0.16 percent heavy gives 1.295 LSB and fails the row, and the
-       share cases give each cause alone at its rule (0.157, 0.091, 0.125, 0.145 and 0.106 LSB). The converter's
-       array bench, which prints the ``midx`` parasitic and coupling, is not built yet (release 0.2). The array
-       bench's weight check exists only for the five-bit primitive array of release 0.1.
+       share cases give each cause alone at its rule (0.157, 0.081, 0.125, 0.139 and 0.094 LSB). The cdac bench
+       prints the ``mid`` parasitic and coupling of the extracted array at every corner, and the rows
+       ``midx_parasitic`` and ``midx_coupling`` hold them. ``signoff run signoff/cdc.toml`` measures 0.096,
+       0.085 and 0.109 units at tt, ss and ff, and 0.028 fF at every corner. No fringe capacitor is drawn.
    * - R7
      - With the old sizing and stimulus, 25 mV of offset is worth 24 LSB at the sine's peak at ss, where only 9
        codes of headroom were left. ENOB at ss fell to 8.67 at +15 mV and 6.83 at +25 mV, while the sar loop
@@ -108,7 +112,8 @@ plainly when that test is not built yet. The study itself turned up the further 
      - low
      - A missing code counts as a DNL of -1.
      - The SAR tests plant both array faults and get missing codes with a DNL of -1. The two faults on the
-       converter's array, each to be caught by the DNL row, are not built yet (release 0.2).
+       converter's array are patches to its group table and are caught by ``spec:bit_weights``. Their entries
+       on ``spec:dnl`` stay open in the sign-off pending list until the sar bench exists (release 0.2).
    * - R9b
      - A settle bench that prints a signed error lets an error that meets the lone maximum of 0.5 LSB only by
        being negative pass the settling row.
@@ -134,9 +139,10 @@ plainly when that test is not built yet. The study itself turned up the further 
      - high
      - Specify a maximum stray per sensor pin, add it to every ``cdc_core`` bench and to the behavioural model,
        and resize Cu so that 6 pF plus the stray and the offset fits at ff.
-     - Every ``cdc_core`` bench and the sar command with the specified stray on each pin, so that 6 pF with the
-       stray and the offset must read below 1023 at ff. Not built yet (release 0.2), held as an open item in the
-       sign-off pending list. The stray sets the smallest LSB at 1.25 mV (6 pF, ss), and the comparator is held
+     - ``analysis/sizing.py`` chooses the unit with 1 pF on each pin, and ``tests/test_sizing.py`` checks that
+       10.8 um reads 6 pF with the stray and the offset as 1010 at ff, that 10.7 um clips, and that the old
+       10.4 um unit no longer fits. Every ``cdc_core`` bench and the sar command with the specified stray on each
+       pin are not built yet (release 0.2), held as an open item in the sign-off pending list. The stray sets the smallest LSB at 1.25 mV (6 pF, ss), and the comparator is held
        to it by the design's own rows on its bench: noise at most 310 uV, 0.25 LSB, and a decision within 100 ns
        for 1.25 mV beyond its offset (8.1 ns at ss after extraction).
    * - S3
@@ -175,3 +181,49 @@ plainly when that test is not built yet. The study itself turned up the further 
        the exact shift, and the carry bench removes a constant shift with its two reference transitions.
      - The sizing tests compare the network's shift with (Cpp (VREF - VCM) + Cpn VCM) / (2 VREF) at each
        corner.
+   * - T1
+     - With 1 pF on each pin an empty sensor reads 66, 58 and 76 at tt, ss and ff, so the carry bench's
+       reference transition 40 to 41 and the carries 31 to 32 and 63 to 64 lie below or near 0 pF. A search
+       bounded at 0 pF can't find them, and an unbounded one simulates a sensor that can't exist.
+     - high
+     - The reference transitions are 100 to 101 and 600 to 601, and the carries of bits 5 and 6 are taken at
+       95 to 96 and 191 to 192. The search is bounded to 0 to 6 pF, and a transition outside fails the bench.
+     - The carry bench at every corner, with its planted carry error. Not built yet (release 0.2).
+   * - T2
+     - The kit's older ngspice library gives cap_mim_m3_1 a mismatch of 2.8 percent um over the side, 0.26
+       percent for the 10.8 um unit, where the continuous models that ``signoff`` simulates give 0.043 percent.
+       With the older figure the DNL at 511 to 512 has a 3-sigma value of about 1.0 LSB.
+     - high, partly held
+     - The specification is judged with the models that ``signoff`` simulates. The sar bench prints the 3-sigma
+       DNL under the older figure as a recorded figure, and weight calibration is the remedy of a later release.
+     - The sar bench's recorded figure and a SAR test that the older figure gives the larger spread. Neither
+       is built yet (release 0.2).
+   * - T3
+     - R_s2 sits between the array (C_T, 9.0 pF at ss) and the sensor side (2 Cx + 1 pF). A switch that just
+       settles at 3 pF (19 kOhm) leaves 1.29 LSB at the MSB decision near 3.85 pF, because the series
+       capacitance grows from 3.94 pF at 3 pF to 5.32 pF at 6 pF.
+     - medium
+     - The switch is sized at 6 pF with that series capacitance, and the settle bench adds the MSB at the
+       model's 511 to 512 transition and at 6 pF.
+     - ``tests/test_sizing.py`` compares the study's series capacitance with 3.94, 4.42 and 5.32 pF at ss, and
+       the study bounds R_s2 at 11.77 kOhm at ss. The settle bench is not built yet (release 0.2).
+   * - T4
+     - A fringe capacitor of p/31 at p = 0.15 Cu is 1.0 to 1.3 fF, which the 0.6 fF coupling row refuses. Cs
+       also carries the same 10 fF of met3-to-met4 overlap as every unit, so coupling measured beyond the
+       kit's formula for Cs fails every layout.
+     - medium
+     - No fringe compensation, so ``mid`` is held by layout alone. The coupling is the extracted
+       ``mid``-to-``top`` capacitance less the extracted weight of the one-unit upper group.
+     - The cdac bench's ``midx_topx_ff`` on the extracted array, 0.028 fF at every corner, against the row's
+       0.6 fF. ``tests/test_cdac_weights.py`` compares the bench's weights, parasitic and coupling with a
+       charge solution of the extracted netlist's capacitors, and the lower weights with Cu Cs / (Cs + 31 Cu
+       + p).
+   * - T5
+     - The DNL at 511 to 512 is the MSB's error less the errors of the nine lower weights. An equal routing
+       capacitance of 0.25 LSB on every upper group passes a row measured against binary values and gives
+       -0.79 LSB at 511 to 512.
+     - medium
+     - The bit-weight row compares each weight with the sum of every lower weight plus one LSB, which is the
+       DNL at that bit's major carry, within 0.25 LSB.
+     - The row ``bit_weights`` on the extracted array (0.121, 0.107 and 0.137 LSB at tt, ss and ff), and the
+       bench's test case with 0.25 LSB on every upper group, which reads about 0.75 LSB and fails the row.

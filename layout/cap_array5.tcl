@@ -2,5 +2,5 @@
 
 source [file join [file dirname [info script]] ceral ceral.tcl]
 ceral::main {
-    ceral::cap_array ceral_cap_array5 {1 1 2 4 8 16} 10.4 1 build
+    ceral::cap_array ceral_cap_array5 {1 1 2 4 8 16} 10.8 1 build
 }

@@ -2,5 +2,5 @@
 
 source [file join [file dirname [info script]] ceral ceral.tcl]
 ceral::main {
-    ceral::mim_unit ceral_mim_unit 10.4 build
+    ceral::mim_unit ceral_mim_unit 10.8 build
 }

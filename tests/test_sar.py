@@ -21,10 +21,10 @@ import sizing  # noqa: E402
 SCRIPT = ROOT / "analysis" / "sar.py"
 NOMINAL = ROOT / "tests" / "cases" / "sar" / "nominal.txt"
 LIMITS = ROOT / "signoff" / "cdc.limits.toml"
-UNIT_SIDE_UM = 10.4
+UNIT_SIDE_UM = 10.8
 TINY_NOISE_V = 1e-6
 RATIO = sar.SENSOR_RATIO
-TT_UNIT_F = 222.6e-15
+TT_UNIT_F = 239.8e-15
 FIGURES = ("enob", "dnl_max_lsb", "inl_max_lsb", "gain_error_pct", "missing_codes")
 
 
@@ -92,7 +92,8 @@ def ff_converter():
     unit = sizing.unit_capacitance(UNIT_SIDE_UM, "ff")
     array = cdc_model.array_of(unit, top_parasitic=0.3e-12)
     converter = cdc_model.Converter(array, array, vref=sizing.CORNERS["ff"].vdd, vcm=0.9,
-                                    cpp=10e-15, cpn=10e-15, noise=TINY_NOISE_V)
+                                    cpp=sizing.PIN_STRAY + 10e-15, cpn=sizing.PIN_STRAY + 10e-15,
+                                    noise=TINY_NOISE_V)
     return converter, unit
 
 
@@ -160,7 +161,8 @@ def test_first_decision_matches_threshold(report):
     unit = sizing.unit_capacitance(UNIT_SIDE_UM, "tt")
     lsb = unit / sar.CODES_PER_UNIT
     array = cdc_model.array_of(unit, top_parasitic=0.3e-12, mid_parasitic=15e-15, mid_coupling=0.3e-15)
-    converter = cdc_model.Converter(array, array, vref=1.8, vcm=0.9, cpp=0.2e-12, cpn=0.2e-12)
+    converter = cdc_model.Converter(array, array, vref=1.8, vcm=0.9, cpp=sizing.PIN_STRAY + 0.2e-12,
+                                    cpn=sizing.PIN_STRAY + 0.2e-12)
     msb = array.upper[0]
     pins = converter.cpp + converter.cpn
 

@@ -152,12 +152,16 @@ proc ceral::place_groups {groups columns} {
     # Deal pairs out by largest deficit so each group spans every radius
     set need {}
     foreach n $groups { lappend need [expr {$n / 2}] }
+    return [ceral::deal_pairs $placement $pairs $need]
+}
+
+proc ceral::deal_pairs {placement pairs need} {
     set count [llength $pairs]
-    set given [lrepeat [llength $groups] 0]
+    set given [lrepeat [llength $need] 0]
     for {set i 0} {$i < $count} {incr i} {
         set best -1
         set best_deficit -1e9
-        for {set g 0} {$g < [llength $groups]} {incr g} {
+        for {set g 0} {$g < [llength $need]} {incr g} {
             set want [lindex $need $g]
             if {[lindex $given $g] >= $want} continue
             set deficit [expr {$want * ($i + 1.0) / $count - [lindex $given $g]}]

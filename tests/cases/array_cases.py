@@ -4,7 +4,7 @@ from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
 GROUPS = (1, 1, 2, 4, 8, 16)
-SIDE = 10.4
+SIDE = 10.8
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 
 # Size the tt unit from ca = 2.00 fF/um2 and dw = 0.150 um of parameters_cap_nom.spice

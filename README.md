@@ -8,7 +8,7 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 
 | cell | generator | script | contents |
 |---|---|---|---|
-| ceral_mim_unit | `ceral::mim_unit` | `layout/mim_unit.tcl` | one 10.4 um square cap_mim_m3_1, the converter's unit |
+| ceral_mim_unit | `ceral::mim_unit` | `layout/mim_unit.tcl` | one 10.8 um square cap_mim_m3_1, the converter's unit |
 | ceral_cap_array5 | `ceral::cap_array` | `layout/cap_array5.tcl` | groups of 1, 1, 2, 4, 8 and 16 units, common-centroid, inside a ring of dummy units |
 | ceral_pair_n | `ceral::diff_pair` | `layout/pair_n.tcl` | nfet_01v8 pair, W = 2 um, L = 0.5 um, 4 fingers a side, ABBA, 2 dummies at each end, in a p-tap ring |
 | ceral_mirror_n | `ceral::mirror` | `layout/mirror_n.tcl` | nfet_01v8 mirror 1:4, W = 2 um, L = 1 um per finger, 2 dummies at each end, in a p-tap ring |
@@ -19,6 +19,7 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_nwell_ring | `ceral::nwell_ring` | `layout/nwell_ring.tcl` | n-tap ring in n-well, 5 by 5 um inside, 0.5 um wide |
 | comparator | `ceral::comparator` | `layout/comparator.tcl` | the converter's StrongARM comparator with its SR latch |
 | comparator_stage | `ceral::comparator_stage` | `layout/comparator_stage.tcl` | the comparator's tail and input pair alone, for the noise bench |
+| cdac | `ceral::split_array` | `layout/cdac.tcl` | the converter's split array, upper and lower halves of 16, 8, 4, 2 and 1 units and Cs of one unit, common-centroid, inside a ring of dummy units |
 
 ### Ports
 
@@ -38,6 +39,11 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | comparator | outp, outn | met2 | decision, outp high when inp is above inn, held until the next evaluation |
 | comparator | vdd, vss | met2 | supply, the n-well rings and the p-tap rings |
 | comparator_stage | inp, inn, clk, p, q, vss | met2 | inputs, tail gate, drains of the input pair, ground |
+| cdac | top | met4 | top plates of the upper half and bottom plate of Cs, leaving the ring to the north (`topx` or `topy` in the core) |
+| cdac | mid | met4 | top plates of the lower half and of Cs, labelled on its bus inside the ring, for the benches |
+| cdac | bot9 to bot5 | met3 | bottom plates of the upper groups of 16, 8, 4, 2 and 1 units |
+| cdac | bot4 to bot0 | met3 | bottom plates of the lower groups of 16, 8, 4, 2 and 1 units |
+| cdac | vss | met4 | both plates of every dummy unit |
 
 ### The array
 
@@ -46,6 +52,21 @@ The active units sit on a grid whose sites pair up by point reflection through t
 The top plates are strapped in met4 along each column, over the units only, and join a met4 bus between the last active row and the north ring. Each unit's bottom plate reaches its group's met2 wire through a met3 tab into the channel east of its column. The wires run south through the channel to one met3 bus per group below the ring. Bottom-plate wiring is never under the top-plate straps, because that coupling would add to a group's weight. The channel is widened by one wire pitch for each group present in the column, and keeps the capm.11 spacing to the next column.
 
 The generator stops with a message beginning `ceral:` and writes no file when a side is under the capm minimum of 1.0 um or off the 0.005 um grid, a group has fewer than one unit or a count is not a whole number, the ring width is not a whole number of at least 1, the column count does not divide the total, or the groups cannot be placed common-centroid.
+
+### The split array
+
+`ceral::split_array` draws the converter's array `cdac` from the group table in `layout/cdac.tcl`, which the layout and the netlist both read. The table gives the upper groups, the lower groups and the units of Cs. The core holds X and Y as two instances of this one cell. Two instances keep each array's `mid` inside its own ring, far from the other array's top plate, and one cell serves both arrays, so LVS and the bench sign it off once.
+
+The upper and lower halves are two grids of 4 columns by 8 rows, side by side. A column of dummy units stands between them, and one ring of dummy units goes round both, so the cell has 11 by 10 sites at a pitch of 12.3 by 12.8 um. Each half is placed common-centroid by point-mirrored pairs of sites and has no centre site. The lower half holds its 31 units and Cs. The upper half holds its 31 units and a spare unit with both plates on `top`. Cs and the spare take the top-row site beside the separator. Each half's single unit takes the mirrored site in the bottom row, so no bit wire runs under Cs or the spare.
+
+- The upper straps (`top`) and the lower straps (`mid`) are never neighbours, because 1 fF between `mid` and `top` moves the lower half by 0.16 LSB. The separator's met4 band runs between them.
+- Each unit reaches its bit wire through a short met3 tab into the row gap below it. The met2 bit wires run south under the plates of their own column, which shield them from the met4 straps, to one met3 bus per bit below the ring. Met3 that is not part of a plate must keep 1.34 um from every capm (capm.11), so the tabs are plate extensions and all other met3 lies outside the array.
+- Cs has its top plate under a `mid` strap like every lower unit. Its bottom plate is tapped north onto a met2 wire that runs under the north ring and west to the `top` exit, where a via stack joins the two. The spare is shorted to its strap by a via3 on a tab.
+- The straps reach as far south of the array as the bus reaches north, so the bottom row sees the same strap ends as the top row. In a draft that stopped the straps 0.1 um past the bottom row, each unit there weighed 0.3 fF less after extraction.
+
+A first draft ran the bit wires beside the straps, as `ceral_cap_array5` does, and wired Cs and the spare to `top` through the same channels. On its extracted netlist, evaluated outside the repository, the MSB's carry error was 1.45 LSB. A wire beside a strap couples to `top` by its length and not by its group's units, and the channel wires of `top` ran beside bit wires. With the wires under the plates the same evaluation gave 0.12 LSB, and the bench agrees.
+
+The generator stops with a message beginning `ceral:` and writes no file when the cell name or the side is illegal, the column count is odd or not a whole number, Cs or a group has fewer than one unit or is not a whole number, a half has no group, or the halves have different numbers of groups.
 
 ### Transistor rows and rings
 
@@ -59,7 +80,7 @@ Each transistor generator also stops without writing a file on an unknown device
 
 ### Switch sizing
 
-The reset and s2 switches must conduct at VCM at ss, -40 C and 1.62 V. s2 is in series with the sensor, and with both s2 switches in the loop the DAC settles to 0.25 LSB in 0.5 us at 6 pF only if each stays at or below 12.7 kOhm at ss (`python3 analysis/sizing.py`). The reset switch charges about 7 pF to 0.25 LSB in 5 us, which takes about 8.4 time constants and so asks for under about 85 kOhm. The lvt gate of 4 fingers of 1/0.5 um for each device gives 4.3 kOhm at VCM and 8.7 kOhm at its worst point near 0.95 V at ss, so one size serves both switches. The standard gate of the same size gives 46.8 kOhm at VCM at ss, which fails s2. Figures are from `signoff sim signoff/primitives.toml tgate` at each corner, on the extracted netlist, which holds no wiring resistance.
+The reset and s2 switches must conduct at VCM at ss, -40 C and 1.62 V. s2 is in series with the sensor, and with both s2 switches in the loop the DAC settles to 0.25 LSB in 0.5 us at 6 pF, with 1 pF on each sensor pin, only if each stays at or below 11.8 kOhm at ss (`python3 analysis/sizing.py`). The reset switch charges about 7 pF to 0.25 LSB in 5 us, which takes about 8.4 time constants and so asks for under about 85 kOhm. The lvt gate of 4 fingers of 1/0.5 um for each device gives 4.3 kOhm at VCM and 8.7 kOhm at its worst point near 0.95 V at ss, so one size serves both switches. The standard gate of the same size gives 46.8 kOhm at VCM at ss, which fails s2. Figures are from `signoff sim signoff/primitives.toml tgate` at each corner, on the extracted netlist, which holds no wiring resistance.
 
 The channel length of 0.5 um follows the design rule that every device off across `topx`, `topy`, `cxp` or `cxn` during conversion has L of at least 0.5 um.
 
@@ -88,12 +109,12 @@ Before any converter layout, the design's own study is code in `analysis/`, with
 
 | command | what it prints |
 |---|---|
-| `python3 analysis/sizing.py` | the unit side chosen from the sensor range (10.4 um), the sizing table at tt, ss and ff from the kit's MIM model, the LSB voltages, kT/C and the budgets |
+| `python3 analysis/sizing.py` | the unit side chosen from the sensor range and 1 pF on each sensor pin (10.8 um), the sizing table at tt, ss and ff from the kit's MIM model, the LSB voltages, kT/C and the budgets |
 | `python3 analysis/sar.py INPUT` | `enob`, `dnl_max_lsb`, `inl_max_lsb` and `gain_error_pct` of the behavioural SAR loop fed with the measured capacitors of both arrays, the parasitics, the comparator noise and the leakage drift |
 
 `analysis/cdc_model.py` is the behavioural model. It solves the four floating nodes from charge conservation at each bit step, apart from equation (4), which `analysis/sizing.py` evaluates. The SAR loop drives it with a coherent sine of 4096 samples and 127 cycles over 3.0 pF plus and minus 2.95 pF for ENOB, and with a ramp from 0 to 6 pF of 64 steps per LSB for DNL and INL. It applies plus and minus 25 mV of offset and keeps the worse result. With `mismatch_samples` in its input it draws fixed-seed unit mismatch for X and Y apart and reports the mean plus 3 sigma of DNL and INL. `tests/cases/sar/nominal.txt` is a reference input and documents the names. `doc/hand_analysis.md` gives the figures and the command that made each.
 
-On the nominal input the loop gives ENOB 9.68, DNL 0.19 LSB and INL 0.21 LSB at 3 sigma over 40 samples (`python3 analysis/sar.py tests/cases/sar/nominal.txt`). The sar bench of the core, which measures these inputs on the extracted netlist, comes with the core in release 0.2.
+On the nominal input, with the 10.8 um unit and 1 pF on each pin, the loop gives ENOB 9.55, DNL 0.18 LSB and INL 0.19 LSB at 3 sigma over 40 samples (`python3 analysis/sar.py tests/cases/sar/nominal.txt`). The sar bench of the core, which measures these inputs on the extracted netlist, comes with the core in release 0.2.
 
 ## Setting up
 
@@ -143,9 +164,9 @@ Figures from `signoff run signoff/primitives.toml` and from `signoff sim signoff
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| array.weight_error_units | 0.00203 | 0.00180 | 0.00231 | at most 0.02 |
-| array.unit_ff (fF) | 232.7 | 263.0 | 204.9 | none |
-| unit.cap_ff (fF) | 232.1 | 262.2 | 204.1 | none, stretch row |
+| array.weight_error_units | 0.00196 | 0.00174 | 0.00223 | at most 0.02 |
+| array.unit_ff (fF) | 250.9 | 283.1 | 220.8 | none |
+| unit.cap_ff (fF) | 250.0 | 282.3 | 220.0 | none, stretch row |
 | tgate.ron_ohm, lvt at VCM | 1672 | 4325 | 1181 | none, stretch row |
 | tgate.ron_std_ohm, standard at VCM | 5946 | 46840 | 2836 | none |
 | tgate.ron_std_high_ohm, standard at vdd - 0.2 V | 3213 | 5216 | 2498 | none |
@@ -156,8 +177,8 @@ Figures from `signoff run signoff/primitives.toml` and from `signoff sim signoff
 
 | cell | area (um2) |
 |---|---|
-| ceral_mim_unit | 125.19 |
-| ceral_cap_array5 | 10489 |
+| ceral_mim_unit | 134.31 |
+| ceral_cap_array5 | 11134 |
 | ceral_pair_n | 73.40 |
 | ceral_mirror_n | 125.5 |
 | ceral_mirror_p | 129.7 |
@@ -167,7 +188,7 @@ Figures from `signoff run signoff/primitives.toml` and from `signoff sim signoff
 
 The mirror errors come mostly from the different drain voltages of the reference and the output.
 
-The extracted unit is about 10 fF above the kit's formula C = ca (w + dw) (l + dw) at every corner (222.6, 252.7 and 194.6 fF), because Magic adds the met3-to-met4 overlap under the capm. The offset is the same for every unit, so it leaves the ratios unchanged.
+The extracted unit is about 10 fF above the kit's formula C = ca (w + dw) (l + dw) at every corner (239.8, 272.0 and 209.7 fF), because Magic adds the met3-to-met4 overlap under the capm. The offset is the same for every unit, so it leaves the ratios unchanged.
 
 ### Corner crossings
 
@@ -175,10 +196,10 @@ The shortest bench of each block was run once outside CI at the four crossings t
 
 | crossing | process | vdd | temperature | R and C | array weight_error_units | array unit_ff (fF) | tgate ron_ohm, lvt | tgate ron_peak_ohm | mirror ratio_error_pct, N and P |
 |---|---|---|---|---|---|---|---|---|---|
-| slow and hot | ss | 1.62 V | 85 C | high | 0.00180 | 263.0 | 3225 | 5211 | 0.82, -1.05 |
-| fast, hot, low supply | ff | 1.62 V | 85 C | low | 0.00231 | 204.9 | 1955 | 3289 | 1.24, -1.00 |
-| slow with low R and C | ss | 1.62 V | -40 C | low | 0.00231 | 204.9 | 4325 | 8707 | 0.38, -1.34 |
-| fast with high R and C | ff | 1.98 V | 85 C | high | 0.00180 | 263.0 | 1181 | 2119 | 2.74, -0.42 |
+| slow and hot | ss | 1.62 V | 85 C | high | 0.00174 | 283.1 | 3225 | 5211 | 0.82, -1.05 |
+| fast, hot, low supply | ff | 1.62 V | 85 C | low | 0.00223 | 220.8 | 1955 | 3289 | 1.24, -1.00 |
+| slow with low R and C | ss | 1.62 V | -40 C | low | 0.00223 | 220.8 | 4325 | 8707 | 0.38, -1.34 |
+| fast with high R and C | ff | 1.98 V | 85 C | high | 0.00174 | 283.1 | 1181 | 2119 | 2.74, -0.42 |
 
 No block missed a row or stopped working at a crossing, so none became a row of its own.
 
@@ -222,6 +243,51 @@ No row is missed at a crossing.
 
 The comparator takes most of CI's time. `signoff run signoff/cdc.toml` runs its bench 43 times and the double-width fault 40 times more. In one run of `.ci/run` on a clean clone held to 2 cores, which took 13.4 minutes, the spec check of `signoff/cdc.toml` took 161 s, its faults check 388 s, and `tests/test_comparator.py` about 140 s of the 221 s of `make test`.
 
+### The converter array bench
+
+`benches/cdac_weights.sp` holds `top` at VCM (`vdd/2`) by a source and leaves `mid` floating. It steps each bit's bottom plate by 1 V in turn and takes the charge into `top` as the bit's weight. A second copy of the cell steps `mid` with every port held, which splits the charge on `mid` into Cs, the lower groups and the rest.
+
+| figure | meaning | row |
+|---|---|---|
+| `weight9_ff` to `weight0_ff` | the ten weights W9 to W0 | none |
+| `full_scale_pf`, `unit_ff` | the full scale W9 + ... + W0 + W0, which is 1024 LSB, and a 32nd of it | none |
+| `weight_error_lsb` | the largest of abs(W_i - (W_(i-1) + ... + W_0) - LSB) in LSB, the DNL at each bit's major carry | `bit_weights`, at most 0.25 LSB |
+| `midx_parasitic_units` | the charge of the `mid` step less what reaches `top` and the lower bottom plates, in units | `midx_parasitic`, at most 0.15 |
+| `midx_topx_ff` | abs(C(`mid`, `top`) - W5), where W5 is the one-unit upper group, which carries the same met3-to-met4 overlap as Cs | `midx_coupling`, at most 0.6 fF |
+| `midx_topx_signed_ff` | the same difference with its sign | none |
+
+Each weight is compared with the sum of all lower weights and not with its binary fraction, because ten weights that each pass against binary values could add to 2.5 LSB at 511 to 512. The coupling is printed as a magnitude, because a Cs smaller than the unit moves the lower weights as much as a larger one.
+
+Figures from `signoff run signoff/cdc.toml` on the extracted netlist. The parasitics of the extraction are the same at every corner, and only the MIM model moves.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| cdac.weight_error_lsb | 0.121 | 0.107 | 0.137 | at most 0.25 |
+| cdac.midx_parasitic_units | 0.096 | 0.085 | 0.109 | at most 0.15 |
+| cdac.midx_topx_ff | 0.028 | 0.028 | 0.028 | at most 0.6 |
+| cdac.unit_ff | 250.97 | 283.21 | 220.90 | none |
+| cdac.full_scale_pf | 8.031 | 9.063 | 7.069 | none |
+| cdac.area_um2 | 18207 | | | none |
+
+| weight (fF) | W9 | W8 | W7 | W6 | W5 | W4 | W3 | W2 | W1 | W0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4015.8 | 2007.4 | 1004.0 | 502.04 | 250.80 | 125.03 | 63.03 | 31.66 | 15.64 | 7.811 |
+| ss | 4531.6 | 2265.3 | 1133.0 | 566.52 | 283.04 | 141.15 | 71.09 | 35.69 | 17.65 | 8.818 |
+| ff | 3534.7 | 1766.9 | 883.74 | 441.91 | 220.74 | 110.00 | 55.52 | 27.90 | 13.76 | 6.871 |
+
+The worst carry is that of bit 4, W4 against W3 + ... + W0 + LSB, at -0.12 LSB at tt. Cs's plate is on `top` and lies beside two lower units, of bits 2 and 3, whose plates couple to it by 0.39 and 0.51 fF. That charge reaches `top` directly and not through Cs, so bits 2 and 3 weigh 0.05 and 0.07 LSB more. The `mid` parasitic is mostly the met4 of the edge straps and the bus beside the met4 bands of the dummies (19 fF to `vss` and 5 fF to the substrate at tt).
+
+The array's bench was also run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. The array holds only capacitors, and its model has no temperature or supply term, so every crossing repeats the corner of its C.
+
+| crossing | process | vdd | temperature | R and C | weight_error_lsb | midx_parasitic_units | midx_topx_ff | unit_ff |
+|---|---|---|---|---|---|---|---|---|
+| slow and hot | ss | 1.62 V | 85 C | high | 0.107 | 0.085 | 0.028 | 283.21 |
+| fast, hot, low supply | ff | 1.62 V | 85 C | low | 0.137 | 0.109 | 0.028 | 220.90 |
+| slow with low R and C | ss | 1.62 V | -40 C | low | 0.137 | 0.109 | 0.028 | 220.90 |
+| fast with high R and C | ff | 1.98 V | 85 C | high | 0.107 | 0.085 | 0.028 | 283.21 |
+
+No row is missed at a crossing.
+
 ### The ring check
 
 R/C extraction cannot see a missing dummy or guard ring, so `make check-rings` runs `checks/rings.py` (KLayout Python) on every layout that holds an array or transistors. It reports each finding on its own line and exits 1, and it exits 2 on a file or cell that it cannot read or a cell with nothing to check.
@@ -243,8 +309,12 @@ It recognises a MIM dummy only by that via3 tie, checks ring closure but not rin
 | a missing guard ring | `tests/faults/missing_guard_ring.patch` skips the ring in the pair generator | the ring check, "missing guard ring" |
 | missing transistor dummies | `tests/faults/missing_transistor_dummies.patch` generates the pair with no dummies, in layout and netlist alike | the ring check with `--matched`, "missing dummy" |
 | an input device at twice its width | `tests/faults/comparator_double_width.patch` gives the `inp` device 32 fingers against 16, in the schematic and the layout alike | not caught, listed in `signoff/pending` |
+| one unit removed from the upper MSB group | `tests/faults/msb_unit_removed.patch` sets the upper groups of `layout/cdac.tcl` to 15, 8, 4, 2 and 1 units | `spec:bit_weights`, at 33.3 to 33.4 LSB |
+| one extra unit in Cs | `tests/faults/cs_extra_unit.patch` sets Cs of `layout/cdac.tcl` to 2 units | `spec:bit_weights`, at 30.8 to 31.5 LSB |
 
 `tests/test_faults.py` also applies the spacing cut to a copy and finds capm shapes closer than 0.84 um in the rebuilt array, and none in the clean one.
+
+Both array faults patch the group table that the layout and the netlist read alike, so each passes LVS. Each has a second entry in `signoff/cdc.toml` that expects `spec:dnl`. The DNL row has no bench until the sar bench exists, so those two entries stay open in `signoff/pending`.
 
 The doubled input device is a fault of `signoff/cdc.toml`, expected to fail `spec:offset`. It passes LVS, and over 40 samples at tt it moves the offset to a mean of -13.2 mV with a sigma of 0.90 mV, so mean minus 3 sigma is -15.9 mV, inside the row's 25 mV. The doubled device brings twice its drain capacitance to p along with twice the current, so p falls only a little faster than q. The design is not made weaker to catch it, and the fault stays listed as a miss with these figures.
 
@@ -266,7 +336,9 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_rings.py` | the ring check on small layouts built by `tests/cases/rings/make_cases.py` (each rule passing and failing, faults in the first and in the second array or group, unreadable inputs) |
 | `tests/test_characterisation.py` | the gate's on-resistance and the mirrors' ratio against single kit devices at tt, ss and ff, a 1:3 mirror, an unequal pair and a standard gate with one pfet finger cut, planted in `tests/cases/characterisation/`, and a missing netlist |
 | `tests/test_faults.py` | the patches say that they are deliberate test bugs, and the spacing cut breaks the capm spacing |
-| `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.4 um and the failure of 10.3 um, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
+| `tests/test_split_array.py` | the split array generator's refusals, its netlist's devices and ports for the converter's table and both fault tables, the layout against its own netlist after extraction, the labels, and the placement of each half |
+| `tests/test_cdac_weights.py` | the array bench on planted cases in `tests/cases/cdac/` (just past and just inside each of the three limits, a Cs short of the unit, two carry errors in both orders, 0.25 LSB on every upper group, missing and garbled netlists), the extracted array against a charge solution of its own capacitors and against Cu Cs / (Cs + 31 Cu + p), and the schematic's unit against the kit's formula at tt, ss and ff |
+| `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
 | `tests/test_comparator.py` | the comparator bench at tt, ss and ff on the schematic, the searched offset against a slow input ramp at one mismatch sample, planted offsets of 39 and 41 mV either side, the noise against the StrongARM hand formula, the S-curve of `benches/comparator_scurve.sp` on a planted 1 mV rms trrandom source, a slow latch side on either output, and a missing netlist, a garbled figure, no transition and a zero planted noise, each of which must fail |
@@ -284,7 +356,7 @@ A case that fails is kept as a strict expected failure, so pytest reports it as 
 
 | path | contents |
 |---|---|
-| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl` and `comparator.tcl`) and one script per signed-off cell |
+| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl`, `comparator.tcl` and `split.tcl`) and one script per signed-off cell |
 | `xschem/` | the comparator's and its input stage's schematics and symbols, and `xschemrc` |
 | `analysis/` | sizing, behavioural model, SAR loop |
 | `benches/` | ngspice decks, and the S-curve deck that only the tests run |
