@@ -4,7 +4,11 @@
 Xarray top mid bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 vss cdac
 Vtop top 0 {vdd/2}
 Vss vss 0 0
+
+* Give mid a DC path for the operating point only, 1e15 Ohm against its 8 pF
 Rmid mid 0 1e15
+
+* Step each bottom plate by 1 V in turn
 V9 bot9 0 pwl(0 0 10n 0 11n 1)
 V8 bot8 0 pwl(0 0 20n 0 21n 1)
 V7 bot7 0 pwl(0 0 30n 0 31n 1)

@@ -66,7 +66,7 @@ The upper and lower halves are two grids of 4 columns by 8 rows, side by side. A
 
 A first draft ran the bit wires beside the straps, as `ceral_cap_array5` does, and wired Cs and the spare to `top` through the same channels. On its extracted netlist, evaluated outside the repository, the MSB's carry error was 1.45 LSB. A wire beside a strap couples to `top` by its length and not by its group's units, and the channel wires of `top` ran beside bit wires. With the wires under the plates the same evaluation gave 0.12 LSB, and the bench agrees.
 
-The generator stops with a message beginning `ceral:` and writes no file when the cell name or the side is illegal, the column count is odd or not a whole number, Cs or a group has fewer than one unit or is not a whole number, a half has no group, or the halves have different numbers of groups.
+The generator stops with a message beginning `ceral:` and writes no file when the cell name or the side is illegal, the column count is odd or not a whole number, Cs or a group has fewer than one unit or is not a whole number, a half has no group, the halves have different numbers of groups, or the unit is too narrow to hold its column's wire slots under its strap (2.92 um for the converter's table).
 
 ### Transistor rows and rings
 
@@ -286,7 +286,7 @@ The array's bench was also run once outside CI at the four crossings, with `sign
 | slow with low R and C | ss | 1.62 V | -40 C | low | 0.137 | 0.109 | 0.028 | 220.90 |
 | fast with high R and C | ff | 1.98 V | 85 C | high | 0.107 | 0.085 | 0.028 | 283.21 |
 
-No row is missed at a crossing.
+No row is missed at a crossing. `signoff extract signoff/cdc.toml cdac` extracts the cell in 1.4 s.
 
 ### The ring check
 
