@@ -241,7 +241,7 @@ The comparator's bench was also run once outside CI at the four crossings, with 
 
 No row is missed at a crossing.
 
-The comparator takes most of CI's time. `signoff run signoff/cdc.toml` runs its bench 43 times and the double-width fault 40 times more. In one run of `.ci/run` on a clean clone held to 2 cores, which took 13.4 minutes, the spec check of `signoff/cdc.toml` took 161 s, its faults check 388 s, and `tests/test_comparator.py` about 140 s of the 221 s of `make test`.
+The comparator takes most of CI's time. `signoff run signoff/cdc.toml` runs its bench 43 times and the double-width fault 40 times more. In one run of `.ci/run` on a clean clone held to 2 cores, which took 14.1 minutes with the converter's array, the spec check of `signoff/cdc.toml` took 181 s, its faults check 373 s, and `make test` 249 s. Against the run of 13.4 minutes before the array, the array's bench added about 20 s to the spec check, the faults check took 15 s less than the 388 s of that run, and the array's two test files take about 16 s.
 
 ### The converter array bench
 
