@@ -4,10 +4,11 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml
-CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac
+CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
-SCHEMATICS = comparator_stage comparator
+SCHEMATICS = comparator_stage comparator cdc_core
+GENERATED = cdac ceral_tgate_lvt ceral_tgate ceral_inverter
 
 # Cells under the ring check, with --matched where rows need end dummies
 RING_CHECKS = \
@@ -20,7 +21,9 @@ RING_CHECKS = \
 	ceral_tgate_lvt: \
 	comparator:--matched \
 	comparator_stage:--matched \
-	cdac:
+	cdac: \
+	ceral_inverter: \
+	cdc_core:
 
 .PHONY: all layouts schematics signoff test check-rings clean
 
@@ -34,6 +37,9 @@ build/stamp/%: layout/%.tcl $(wildcard layout/ceral/*.tcl)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/stamp/$*.log 2>&1 || { cat build/stamp/$*.log; exit 1; }
 	@touch $@
 
+# Build the core from the parts that it reads
+build/stamp/cdc_core: build/stamp/cdac build/stamp/comparator build/stamp/inverter
+
 # Netlist the schematics, each with its top level as a .subckt
 schematics: $(foreach cell,$(SCHEMATICS),build/netlist/$(cell).spice)
 
@@ -43,6 +49,13 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC) $(wildcard xschem/*.sym)
 
 # Rebuild the comparator when its input stage changes
 build/netlist/comparator.spice: xschem/comparator_stage.sch
+
+# Netlist the core and append the subcircuits that the generators write
+build/netlist/cdc_core.spice: xschem/cdc_core.sch xschem/comparator.sch xschem/comparator_stage.sch $(XSCHEMRC) \
+		$(wildcard xschem/*.sym) build/stamp/cdac build/stamp/tgate build/stamp/tgate_lvt build/stamp/inverter
+	@mkdir -p build/netlist
+	$(XSCHEM) --rcfile $(XSCHEMRC) -n -s -q -x --no_x --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist $< || { rm -f $@; exit 1; }
+	cat $(foreach cell,$(GENERATED),build/netlist/$(cell).spice) >> $@
 
 # Sign off every configuration, then print the open items
 signoff: layouts

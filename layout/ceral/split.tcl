@@ -355,12 +355,14 @@ proc ceral::draw_split {name count side halves} {
             }
         }
 
-        # Join each group's wires on a met3 bus below the ring
+        # Join each group's wires on a met3 bus below the ring, reaching the gaps beside the half
+        set gap_left [expr {($first - 1) * $pitch_x + $side + ($pitch_x - $side) / 2.0}]
+        set gap_right [expr {$gap_left + $columns * $pitch_x}]
         for {set g 0} {$g < $count} {incr g} {
             if {[lindex $bus_left $g] eq ""} continue
             set by0 [lindex $bus_bottom $g]
-            set left [expr {[lindex $bus_left $g] - 0.1}]
-            set right [expr {[lindex $bus_right $g] + 0.1}]
+            set left [expr {min([lindex $bus_left $g] - 0.1, $gap_left - 0.26)}]
+            set right [expr {max([lindex $bus_right $g] + 0.1, $gap_right + 0.26)}]
             ceral::rect m3 $left $by0 $right [expr {$by0 + $bus_width}]
             ceral::pin [ceral::bit_port $h $g $count] metal3 $left $by0 [expr {$left + 0.5}] \
                 [expr {$by0 + $bus_width}] [expr {3 + ($h == 0 ? $g : $count + $g)}]

@@ -19,6 +19,8 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_nwell_ring | `ceral::nwell_ring` | `layout/nwell_ring.tcl` | n-tap ring in n-well, 5 by 5 um inside, 0.5 um wide |
 | comparator | `ceral::comparator` | `layout/comparator.tcl` | the converter's StrongARM comparator with its SR latch |
 | comparator_stage | `ceral::comparator_stage` | `layout/comparator_stage.tcl` | the comparator's tail and input pair alone, for the noise bench |
+| ceral_inverter | `ceral::inverter` | `layout/inverter.tcl` | nfet_01v8 of 1/0.15 um and two pfet_01v8 fingers of 1/0.25 um, each row in its own ring, the bit drivers and the switch controls |
+| cdc_core | `ceral::cdc_core` | `layout/cdc_core.tcl` | the converter core laid out whole from the cells above and `xschem/cdc_core.sch` |
 | cdac | `ceral::split_array` | `layout/cdac.tcl` | the converter's split array, upper and lower halves of 16, 8, 4, 2 and 1 units and Cs of one unit, common-centroid, inside a ring of dummy units |
 
 ### Ports
@@ -67,6 +69,19 @@ The upper and lower halves are two grids of 4 columns by 8 rows, side by side. A
 A first draft ran the bit wires beside the straps, as `ceral_cap_array5` does, and wired Cs and the spare to `top` through the same channels. On its extracted netlist, evaluated outside the repository, the MSB's carry error was 1.45 LSB. A wire beside a strap couples to `top` by its length and not by its group's units, and the channel wires of `top` ran beside bit wires. With the wires under the plates the same evaluation gave 0.12 LSB, and the bench agrees.
 
 The generator stops with a message beginning `ceral:` and writes no file when the cell name or the side is illegal, the column count is odd or not a whole number, Cs or a group has fewer than one unit or is not a whole number, a half has no group, the halves have different numbers of groups, or the unit is too narrow to hold its column's wire slots under its strap (2.92 um for the converter's table).
+
+### The core
+
+`ceral::cdc_core` (in `layout/ceral/core.tcl`) reads the signed-off GDS of `cdac`, `comparator` and `ceral_inverter` and places them. The two arrays sit side by side, X mirrored, so both top exits face the axis at the same distance, and `topx` and `topy` reach the comparator's inputs along mirrored met4 straps. On each side of the comparator a switch block holds the reset gate (`top` to `vcm`, lvt, 4 fingers of 1/0.5 um a device), the s2 gate (sensor pin to `top`, the same size), the precharge gate (`cxp` to `vref` or `cxn` to `vss`, standard devices of the same size) and the two control inverters for `s1` and `s2`. Its devices are drawn as strips in a p-tap block and an n-well block and routed to met2 columns, as in the comparator. The shared nets run on met3 rails above everything. Under each array one driver per bit sits at the gap between two array columns, and its output rises in met2 to the bit's bus, which reaches every gap of its half. X is driven from `b`, Y from a row of inverters of `b`, and both drivers run from `vref`. The `b` inputs run in met1 across the bottom, and met4 straps at both edges carry `vss`, `vdd` and `vref` between the rails. `xschem/cdc_core.sch` is the LVS reference, with the generators' netlists of the array, the gates and the inverter appended by `make`.
+
+| pin | layer | place |
+|---|---|---|
+| vss, vdd, vref, vcm, s1, s2 | met3 | west end of the rails at the top |
+| cxp, cxn | met2 | top of the switch blocks' pin columns |
+| clk, outp, outn | met2 | top of the comparator's columns |
+| b9 to b0 | met1 | west end of the tracks at the bottom |
+
+From `signoff run signoff/cdc.toml --only drc,lvs,pex` on this layout, DRC is clean, LVS matches 438 devices and 21 ports, the extraction holds 3798 fF of wiring, and the ring check reports 0 findings. The cell is 296.6 by 240.6 um, 71,350 um2 of bounding box (measured in KLayout), against the row's 80,000 um2. The space above the arrays beside the comparator is empty, and moving the comparator and the switch blocks into a wider gap between the arrays would save about a fifth of it. The port-order item of LVS reads the LEF view of release 0.3 and stays open until it exists. The settle, power and carry benches are not in the repository yet.
 
 ### Transistor rows and rings
 
@@ -311,6 +326,7 @@ It recognises a MIM dummy only by that via3 tie, checks ring closure but not rin
 | an input device at twice its width | `tests/faults/comparator_double_width.patch` gives the `inp` device 32 fingers against 16, in the schematic and the layout alike | not caught, listed in `signoff/pending` |
 | one unit removed from the upper MSB group | `tests/faults/msb_unit_removed.patch` sets the upper groups of `layout/cdac.tcl` to 15, 8, 4, 2 and 1 units | `spec:bit_weights`, at 33.3 to 33.4 LSB |
 | one extra unit in Cs | `tests/faults/cs_extra_unit.patch` sets Cs of `layout/cdac.tcl` to 2 units | `spec:bit_weights`, at 30.8 to 31.5 LSB |
+| a top-plate net opened in the layout | `tests/faults/topx_strap_open.patch` leaves out the met4 strap from the X array's top exit in the core generator | lvs |
 
 `tests/test_faults.py` also applies the spacing cut to a copy and finds capm shapes closer than 0.84 um in the rebuilt array, and none in the clean one.
 
@@ -338,6 +354,7 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_faults.py` | the patches say that they are deliberate test bugs, and the spacing cut breaks the capm spacing |
 | `tests/test_split_array.py` | the split array generator's refusals, its netlist's devices and ports for the converter's table and both fault tables, the layout against its own netlist after extraction, the labels, and the placement of each half |
 | `tests/test_cdac_weights.py` | the array bench on planted cases in `tests/cases/cdac/` (just past and just inside each of the three limits, a Cs short of the unit, two carry errors in both orders, 0.25 LSB on every upper group, missing and garbled netlists), the extracted array against a charge solution of its own capacitors and against Cu Cs / (Cs + 31 Cu + p), and the schematic's unit against the kit's formula at tt, ss and ff |
+| `tests/test_core_generators.py` | the inverter generator's refusals and netlist, and the core generator's refusal without its parts |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
@@ -356,8 +373,8 @@ A case that fails is kept as a strict expected failure, so pytest reports it as 
 
 | path | contents |
 |---|---|
-| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl`, `comparator.tcl` and `split.tcl`) and one script per signed-off cell |
-| `xschem/` | the comparator's and its input stage's schematics and symbols, and `xschemrc` |
+| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl`, `comparator.tcl`, `split.tcl` and `core.tcl`) and one script per signed-off cell |
+| `xschem/` | the schematics of the comparator, its input stage and the core, their symbols, the symbols of the generator-netlisted cells, and `xschemrc` |
 | `analysis/` | sizing, behavioural model, SAR loop |
 | `benches/` | ngspice decks, and the S-curve deck that only the tests run |
 | `checks/` | the ring check |
