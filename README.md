@@ -81,7 +81,28 @@ The generator stops with a message beginning `ceral:` and writes no file when th
 | clk, outp, outn | met2 | top of the comparator's columns |
 | b9 to b0 | met1 | west end of the tracks at the bottom |
 
-From `signoff run signoff/cdc.toml --only drc,lvs,pex` on this layout, DRC is clean, LVS matches 438 devices and 21 ports, the extraction holds 3798 fF of wiring, and the ring check reports 0 findings. The cell is 296.6 by 240.6 um, 71,350 um2 of bounding box (measured in KLayout), against the row's 80,000 um2. The space above the arrays beside the comparator is empty, and moving the comparator and the switch blocks into a wider gap between the arrays would save about a fifth of it. The port-order item of LVS reads the LEF view of release 0.3 and stays open until it exists. The settle, power and carry benches are not in the repository yet.
+From `signoff run signoff/cdc.toml --only drc,lvs,pex` on this layout, DRC is clean, LVS matches 438 devices and 21 ports, the extraction holds 3798 fF of wiring, and the ring check reports 0 findings. The cell is 296.6 by 240.6 um, 71,350 um2 of bounding box (measured in KLayout), against the row's 80,000 um2. The space above the arrays beside the comparator is empty, and moving the comparator and the switch blocks into a wider gap between the arrays would save about a fifth of it. The port-order item of LVS reads the LEF view of release 0.3 and stays open until it exists.
+
+### The core's benches
+
+Each bench places 1 pF from `cxp` and from `cxn` to `vss`, puts the sensor between them, and drives `s1`, `s2`, `b9` to `b0` and `clk` from sources with the plan's timing.
+
+| bench | deck | what it prints | row |
+|---|---|---|---|
+| settle | `benches/settle.sp` | `error_lsb`, eight settling errors as magnitudes in LSB at the decision instant (MSB and bit 4 at 3 pF, at the model's 511 to 512 transition and at 6 pF, and the reset residue after conversions ending at 1023 and at 0), `rail_excursion_v` over the return to sampling at 6 pF, and `drift_v_per_bit`, the leakage drift of V(topx) - V(topy) per bit cycle with the clock held low | `settling`, at most 0.5 LSB, and `return_excursion`, at most 0.3 V |
+| power | `benches/power.sp` | `supply_ua`, the mean current from vdd, vref and vcm over the second of two 100 us periods at 3 pF, every bit tried and rejected bits switched back | `supply_current`, at most 3 uA |
+
+Figures from `signoff run signoff/cdc.toml --only spec` on the extracted core.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| settle.error_lsb, worst of eight | 0.065 | 0.065 | 0.060 | at most 0.5 |
+| settle.rail_excursion_v | 0.005 | 0.005 | 0.032 | at most 0.3 |
+| settle.drift_v_per_bit | 1.9e-7 | 1.1e-7 | 1.6e-6 | recorded for the sar bench |
+| power.supply_ua | 0.646 | 0.574 | 0.977 | at most 3 |
+| cdc_core.area_um2 | 71350 | | | at most 80,000 |
+
+`tests/test_core_benches.py` runs both decks on a copy of the core's topology in `tests/cases/core/` and compares the power figure at tt with the study's charge balance plus the comparator's energy (0.555 against 0.528 uA), within 20 percent. The settling errors of a few hundredths of an LSB are near the simulator's floor. The carry bench is not in the repository yet, and the settle bench has not yet been run at the four crossings.
 
 ### Transistor rows and rings
 
@@ -354,6 +375,7 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_faults.py` | the patches say that they are deliberate test bugs, and the spacing cut breaks the capm spacing |
 | `tests/test_split_array.py` | the split array generator's refusals, its netlist's devices and ports for the converter's table and both fault tables, the layout against its own netlist after extraction, the labels, and the placement of each half |
 | `tests/test_cdac_weights.py` | the array bench on planted cases in `tests/cases/cdac/` (just past and just inside each of the three limits, a Cs short of the unit, two carry errors in both orders, 0.25 LSB on every upper group, missing and garbled netlists), the extracted array against a charge solution of its own capacitors and against Cu Cs / (Cs + 31 Cu + p), and the schematic's unit against the kit's formula at tt, ss and ff |
+| `tests/test_core_benches.py` | the settle and power benches on planted copies of the core's topology (an s2 switch just past and just inside the settling limit, a slow reset on either side, a planted leak against its hand drift, an open driver, missing and garbled inputs), and the power figure against the charge balance |
 | `tests/test_core_generators.py` | the inverter generator's refusals and netlist, and the core generator's refusal without its parts |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
