@@ -81,7 +81,7 @@ The generator stops with a message beginning `ceral:` and writes no file when th
 | clk, outp, outn | met2 | top of the comparator's columns |
 | b9 to b0 | met1 | west end of the tracks at the bottom |
 
-From `signoff run signoff/cdc.toml --only drc,lvs,pex` on this layout, DRC is clean, LVS matches 438 devices and 21 ports, the extraction holds 3798 fF of wiring, and the ring check reports 0 findings. The cell is 296.6 by 240.6 um, 71,350 um2 of bounding box (measured in KLayout), against the row's 80,000 um2. The space above the arrays beside the comparator is empty, and moving the comparator and the switch blocks into a wider gap between the arrays would save about a fifth of it. The port-order item of LVS reads the LEF view of release 0.3 and stays open until it exists.
+From `signoff run signoff/cdc.toml --only drc,lvs,pex` on this layout, DRC is clean, LVS matches 438 devices and 21 ports, the extraction holds 3798 fF of wiring, and the ring check reports 0 findings. The cell is 296.6 by 240.6 um, 71,350 um2 of bounding box (measured in KLayout), against the row's 80,000 um2. The space above the arrays beside the comparator is empty. Moving the comparator and the switch blocks into a wider gap between the arrays should shrink the cell, which was not tried. The port-order item of LVS reads the LEF view of release 0.3 and stays open until it exists.
 
 ### The core's benches
 
