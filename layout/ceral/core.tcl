@@ -265,8 +265,9 @@ proc ceral::cdc_core {name outdir} {
         ceral::climb $riser [expr {$yc + $pad_y + 0.14}]
 
         # Take the block's top column down to the strap
-        set column [expr {$sign * ($core_side_x + 7.8)}]
-        ceral::rect m2 [expr {$column - 0.13}] 131.2 [expr {$column + 0.13}] [expr {$yc + 3.0}]
+        lassign [dict get $spans "top left"] cx low high
+        set column [expr {$sign * ($core_side_x - $cx)}]
+        ceral::rect m2 [expr {$column - 0.13}] 131.2 [expr {$column + 0.13}] [expr {$yc + $low}]
         ceral::via_at via3 $column 130.8
         ceral::rect m3 [expr {$column - 0.21}] 130.59 [expr {$column + 0.21}] 131.81
         ceral::via_at via2 $column 131.6
