@@ -8,7 +8,7 @@ CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring n
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
 SCHEMATICS = comparator_stage comparator cdc_core
-GENERATED = cdac ceral_tgate_lvt ceral_tgate ceral_inverter
+GENERATED = cdac ceral_tgate_lvt ceral_tgate ceral_inverter ceral_driver2 ceral_driver4 ceral_driver8 ceral_driver16
 
 # Cells under the ring check, with --matched where rows need end dummies
 RING_CHECKS = \
@@ -23,6 +23,10 @@ RING_CHECKS = \
 	comparator_stage:--matched \
 	cdac: \
 	ceral_inverter: \
+	ceral_driver2: \
+	ceral_driver4: \
+	ceral_driver8: \
+	ceral_driver16: \
 	cdc_core:
 
 .PHONY: all layouts schematics signoff test check-rings clean

@@ -65,8 +65,9 @@ Vclk clk 0 pwl(0 0 {first + 0.5u} 0 {first + 0.5u + 1n} {high} {first + 0.75u} {
 + {third + 0.5u} 0 {third + 0.5u + 1n} {high} {third + 0.75u} {high} {third + 0.75u + 1n} 0)
 
 * Resolve the edges
-* At the default reltol of 1e-3 the fastest step of the return is passed over, and topy's dip
-* below vss reads 0.02 V instead of 0.08 V at tt.
+* With one unit inverter on every bit, the default reltol of 1e-3 passed over the fastest step of
+* the return, and topy's dip below vss read 0.02 V instead of 0.08 V at tt. With the sized drivers
+* both tolerances give 0.20 V on the extracted core.
 .option reltol=1e-4
 
 .control

@@ -27,8 +27,11 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
      - high
      - Reset and s2 are lvt transmission gates or bootstrapped NMOS, sized from their conductance at VCM at ss,
        -40 C and 1.62 V. The settling budget includes R_s2 in series with Cx.
-     - Settle bench at Cx = 3 pF for the MSB and bit 4, and a two-conversion run (code 1023, then 0) that prints
-       the reset residue, at every corner. Not built yet (release 0.2).
+     - ``benches/settle.sp`` on the extracted core, the MSB and bit 4 at 3 pF, at the 511 to 512 transition and at
+       6 pF, and the reset residue after codes 1023 and 0: worst 0.063, 0.073 and 0.079 LSB at tt, ss and ff in
+       ``signoff run signoff/cdc.toml``, and at most 0.087 LSB at the four crossings (ss, -40 C, 1.62 V, low R
+       and C) in ``signoff sim`` outside CI. ``tests/test_core_benches.py`` plants an s2 switch just past and
+       just inside the limit and a slow reset on either side.
    * - R2
      - With a 9.5 um unit the full scale follows the absolute MIM capacitance and is only 5.20 pF at ff (C low),
        so every Cx above 5.2 pF reads 1023. A sine over 0 to 6 pF clips on 23 percent of its samples and gives
@@ -59,8 +62,12 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
      - The carry bench first finds the transistor-level transition at two codes without a major carry (40 to 41
        and 600 to 601) and corrects the prediction by the line through those offsets. The model takes the
        sensor-pin parasitics from the extracted netlist, and the limit stays at 0.
-     - Carry bench. The clean core with 10 fF added on each sensor pin must still report 0, and a copy with a
-       carry weight wrong by 1 LSB must report wrong decisions. Not built yet (release 0.2).
+     - ``benches/carry.sp`` reports 0 wrong decisions on the extracted core at tt, ss and ff, with the
+       references at 100 to 101 and 600 to 601 (T1). ``tests/test_carry.py`` on the core's schematic: 10 fF
+       more on each pin still reports 0 and moves both offsets by -0.672 and -0.671 LSB against -0.667 LSB by
+       hand, and bit 7 one LSB heavy reports 2, at 127 to 128 and 191 to 192. The bench found a fault of the
+       first core, whose unit drivers on every bit gave 3 wrong decisions, and the upper drivers are now sized
+       with their groups.
    * - R5
      - An ngspice transient holds no device noise, so a biased nfet_01v8 or 1 MOhm across 1 fF shows no spread
        where kT/C is 0.64 to 2 mV. A transient-noise run would report zero, and the ENOB row could not see a
@@ -104,7 +111,9 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
      - low
      - The power bench runs two periods and takes the mean over the second only, and the hand calculation starts
        from the steady-state charge balance (about 42 pJ per conversion).
-     - The power bench's figure compared once with that hand calculation. Not built yet (release 0.2).
+     - ``benches/power.sp`` runs two periods and averages the second: 0.645, 0.577 and 0.978 uA on the extracted
+       core at tt, ss and ff. ``tests/test_core_benches.py`` compares tt with the charge balance plus the
+       comparator's energy within 20 percent (0.555 against 0.528 uA, on a copy of the core's topology).
    * - R9a
      - A DNL routine that treats a code with no transition as a figure it cannot compute would crash on both
        planted array faults (one unit removed from the MSB group of X, one extra unit in Cs of X), and sign-off
@@ -119,7 +128,8 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
        being negative pass the settling row.
      - medium
      - The settle bench prints every error as a magnitude in LSB under ``error_lsb``.
-     - The settle bench itself, with no separate test planned. Not built yet (release 0.2).
+     - ``benches/settle.sp`` takes the magnitude of each of its eight errors and prints the largest as
+       ``error_lsb``. No separate test was written, as planned.
    * - S1
      - At tt with Cx = 6 pF a conversion ends at code 863 with both top plates near 0.9 V. When S2 opens and
        every bit returns to 0 within nanoseconds, far faster than the reset switch discharges 7 pF, ``topx``
@@ -129,8 +139,11 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
      - high
      - With S1 on, clear the MSB first, let the top plates settle to VCM, then clear the other bits.
        The settle bench checks the top-plate extremes at 6 pF and ff.
-     - Top-plate extremes in the settle bench at Cx = 6 pF and ff. Not built yet (release 0.2), held as an open
-       item in the sign-off pending list.
+     - ``rail_excursion_v`` of the settle bench at 6 pF on the extracted core, 0.198, 0.137 and 0.187 V at tt, ss
+       and ff, and at most 0.226 V at the crossings (ff, 1.98 V, 85 C, high R and C), against 0.3 V. With the
+       sized drivers ``topy`` falls 1.1 V from VCM at the MSB clear, more than the hand figure, because the
+       other Y plates are held by PMOS that give way during the edge (user guide, the core's benches).
+       ``tests/test_core_benches.py`` picks the worse side with a slow reset on either side.
    * - S2
      - Cpp and Cpn come only from the extracted core, with no pad, ESD, bond wire or sensor stray. At ff 6 pF
        reads 987 and the 25 mV offset adds 19 codes, which leaves 17 codes (0.10 pF), so the two pins may have
@@ -171,8 +184,8 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
      - low
      - No change to the design, since 0.4 uA stays far under the 3 uA limit. The expected figure is corrected in
        the hand analysis.
-     - The supply table of the hand analysis, and the power bench against it. The power bench is not built yet
-       (release 0.2).
+     - The supply table of the hand analysis, and ``tests/test_core_benches.py``, which compares the power
+       bench with it at tt within 20 percent. The extracted core draws 0.645 uA at tt and 0.978 uA at ff.
    * - S6
      - The threshold shift of (Cpp + Cpn)/4 holds only when Cpp equals Cpn or VCM is VREF/2. VCM stays 0.9 V
        while VREF follows vdd, so 100 fF on one pin alone is off the quarter by up to 0.40 LSB at ss and ff.
@@ -188,7 +201,9 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
      - high
      - The reference transitions are 100 to 101 and 600 to 601, and the carries of bits 5 and 6 are taken at
        95 to 96 and 191 to 192. The search is bounded to 0 to 6 pF, and a transition outside fails the bench.
-     - The carry bench at every corner, with its planted carry error. Not built yet (release 0.2).
+     - The carry bench at tt, ss and ff on the extracted core. ``tests/test_carry.py`` stops the bench on 2 pF
+       more on each pin (a reference below 0 pF), on 4 pF more on each MSB group (a reference above 6 pF) and on
+       0.49 pF more on each pin (the references inside and 95 to 96 below 0 pF).
    * - T2
      - The kit's older ngspice library gives cap_mim_m3_1 a mismatch of 2.8 percent um over the side, 0.26
        percent for the 10.8 um unit, where the continuous models that ``signoff`` simulates give 0.043 percent.
@@ -206,7 +221,8 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
      - The switch is sized at 6 pF with that series capacitance, and the settle bench adds the MSB at the
        model's 511 to 512 transition and at 6 pF.
      - ``tests/test_sizing.py`` compares the study's series capacitance with 3.94, 4.42 and 5.32 pF at ss, and
-       the study bounds R_s2 at 11.77 kOhm at ss. The settle bench is not built yet (release 0.2).
+       the study bounds R_s2 at 11.77 kOhm at ss. The settle bench's MSB errors at the transition and at 6 pF
+       are within its worst figures under R1.
    * - T4
      - A fringe capacitor of p/31 at p = 0.15 Cu is 1.0 to 1.3 fF, which the 0.6 fF coupling row refuses. Cs
        also carries the same 10 fF of met3-to-met4 overlap as every unit, so coupling measured beyond the

@@ -130,19 +130,59 @@ C {devices/lab_pin.sym} 1220 -310 0 0 {name=l82 lab=s2}
 C {devices/lab_pin.sym} 1380 -310 0 1 {name=l83 lab=s2by}
 C {devices/lab_pin.sym} 1220 -290 0 0 {name=l84 lab=vdd}
 C {devices/lab_pin.sym} 1380 -290 0 1 {name=l85 lab=vss}
-T {bit drivers: X from b, Y from bn = not b, both from vref} 60 -180 0 0 0.3 0.3 {}
+T {bit drivers: X from b, Y from bn = not b, both from vref, the upper ones sized with their groups} 60 -180 0 0 0.3 0.3 {}
 C {ceral_inverter.sym} 200 -80 0 0 {name=xb[9:0]}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l86 lab=b9,b8,b7,b6,b5,b4,b3,b2,b1,b0}
 C {devices/lab_pin.sym} 280 -90 0 1 {name=l87 lab=bn9,bn8,bn7,bn6,bn5,bn4,bn3,bn2,bn1,bn0}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l88 lab=vdd}
 C {devices/lab_pin.sym} 280 -70 0 1 {name=l89 lab=vss}
-C {ceral_inverter.sym} 500 -80 0 0 {name=xdx[9:0]}
-C {devices/lab_pin.sym} 420 -90 0 0 {name=l90 lab=b9,b8,b7,b6,b5,b4,b3,b2,b1,b0}
-C {devices/lab_pin.sym} 580 -90 0 1 {name=l91 lab=bx9,bx8,bx7,bx6,bx5,bx4,bx3,bx2,bx1,bx0}
+C {ceral_driver16.sym} 500 -80 0 0 {name=xdx[9]}
+C {devices/lab_pin.sym} 420 -90 0 0 {name=l90 lab=b9}
+C {devices/lab_pin.sym} 580 -90 0 1 {name=l91 lab=bx9}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l92 lab=vref}
 C {devices/lab_pin.sym} 580 -70 0 1 {name=l93 lab=vss}
-C {ceral_inverter.sym} 800 -80 0 0 {name=xdy[9:0]}
-C {devices/lab_pin.sym} 720 -90 0 0 {name=l94 lab=bn9,bn8,bn7,bn6,bn5,bn4,bn3,bn2,bn1,bn0}
-C {devices/lab_pin.sym} 880 -90 0 1 {name=l95 lab=by9,by8,by7,by6,by5,by4,by3,by2,by1,by0}
-C {devices/lab_pin.sym} 720 -70 0 0 {name=l96 lab=vref}
-C {devices/lab_pin.sym} 880 -70 0 1 {name=l97 lab=vss}
+C {ceral_driver8.sym} 500 0 0 0 {name=xdx[8]}
+C {devices/lab_pin.sym} 420 -10 0 0 {name=l94 lab=b8}
+C {devices/lab_pin.sym} 580 -10 0 1 {name=l95 lab=bx8}
+C {devices/lab_pin.sym} 420 10 0 0 {name=l96 lab=vref}
+C {devices/lab_pin.sym} 580 10 0 1 {name=l97 lab=vss}
+C {ceral_driver4.sym} 500 80 0 0 {name=xdx[7]}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l98 lab=b7}
+C {devices/lab_pin.sym} 580 70 0 1 {name=l99 lab=bx7}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l100 lab=vref}
+C {devices/lab_pin.sym} 580 90 0 1 {name=l101 lab=vss}
+C {ceral_driver2.sym} 500 160 0 0 {name=xdx[6]}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l102 lab=b6}
+C {devices/lab_pin.sym} 580 150 0 1 {name=l103 lab=bx6}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l104 lab=vref}
+C {devices/lab_pin.sym} 580 170 0 1 {name=l105 lab=vss}
+C {ceral_inverter.sym} 500 240 0 0 {name=xdx[5:0]}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l106 lab=b5,b4,b3,b2,b1,b0}
+C {devices/lab_pin.sym} 580 230 0 1 {name=l107 lab=bx5,bx4,bx3,bx2,bx1,bx0}
+C {devices/lab_pin.sym} 420 250 0 0 {name=l108 lab=vref}
+C {devices/lab_pin.sym} 580 250 0 1 {name=l109 lab=vss}
+C {ceral_driver16.sym} 800 -80 0 0 {name=xdy[9]}
+C {devices/lab_pin.sym} 720 -90 0 0 {name=l110 lab=bn9}
+C {devices/lab_pin.sym} 880 -90 0 1 {name=l111 lab=by9}
+C {devices/lab_pin.sym} 720 -70 0 0 {name=l112 lab=vref}
+C {devices/lab_pin.sym} 880 -70 0 1 {name=l113 lab=vss}
+C {ceral_driver8.sym} 800 0 0 0 {name=xdy[8]}
+C {devices/lab_pin.sym} 720 -10 0 0 {name=l114 lab=bn8}
+C {devices/lab_pin.sym} 880 -10 0 1 {name=l115 lab=by8}
+C {devices/lab_pin.sym} 720 10 0 0 {name=l116 lab=vref}
+C {devices/lab_pin.sym} 880 10 0 1 {name=l117 lab=vss}
+C {ceral_driver4.sym} 800 80 0 0 {name=xdy[7]}
+C {devices/lab_pin.sym} 720 70 0 0 {name=l118 lab=bn7}
+C {devices/lab_pin.sym} 880 70 0 1 {name=l119 lab=by7}
+C {devices/lab_pin.sym} 720 90 0 0 {name=l120 lab=vref}
+C {devices/lab_pin.sym} 880 90 0 1 {name=l121 lab=vss}
+C {ceral_driver2.sym} 800 160 0 0 {name=xdy[6]}
+C {devices/lab_pin.sym} 720 150 0 0 {name=l122 lab=bn6}
+C {devices/lab_pin.sym} 880 150 0 1 {name=l123 lab=by6}
+C {devices/lab_pin.sym} 720 170 0 0 {name=l124 lab=vref}
+C {devices/lab_pin.sym} 880 170 0 1 {name=l125 lab=vss}
+C {ceral_inverter.sym} 800 240 0 0 {name=xdy[5:0]}
+C {devices/lab_pin.sym} 720 230 0 0 {name=l126 lab=bn5,bn4,bn3,bn2,bn1,bn0}
+C {devices/lab_pin.sym} 880 230 0 1 {name=l127 lab=by5,by4,by3,by2,by1,by0}
+C {devices/lab_pin.sym} 720 250 0 0 {name=l128 lab=vref}
+C {devices/lab_pin.sym} 880 250 0 1 {name=l129 lab=vss}

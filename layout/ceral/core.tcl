@@ -209,35 +209,44 @@ proc ceral::climb {x y} {
 # axis at the same distance. The comparator sits on the axis above them, with
 # one switch block on each side, and the rails of the shared nets run above.
 # Each bit's driver sits under its array at the gap between two columns, and
-# its output rises in met2 to the bit's bus. The Y drivers take b through an
-# inverter row below them. The b inputs run in met1 across the bottom, and
-# vertical met4 straps at both edges carry the supplies between the rails.
+# its output rises in met2 to the bit's bus. The upper drivers are sized with
+# their groups, and the lower ones, which reach the top plate only through Cs,
+# are all one unit. The Y drivers take b through an inverter row below them.
+# The b inputs run in met1 across the bottom, and vertical met4 straps at both
+# edges carry the supplies between the rails.
 
 namespace eval ceral {
     variable core_gap 6.15
     variable core_comparator_y 134.0
     variable core_side_x 32.0
-    variable core_driver_y -12.0
-    variable core_inverter_y -21.0
+    variable core_driver_top -9.13
     variable core_edge 146.0
+    variable core_driver_cells {
+        9 ceral_driver16 8 ceral_driver8 7 ceral_driver4 6 ceral_driver2 5 ceral_inverter
+        4 ceral_inverter 3 ceral_inverter 2 ceral_inverter 1 ceral_inverter 0 ceral_inverter
+    }
 }
 
 proc ceral::cdc_core {name outdir} {
     variable core_gap
     variable core_comparator_y
     variable core_side_x
-    variable core_driver_y
-    variable core_inverter_y
     variable core_edge
+    variable core_driver_cells
     ceral::check_cell_name $name
 
     # Read the signed-off parts and draw the switch blocks
-    foreach cell {cdac comparator ceral_inverter} {
+    set drivers [lsort -unique [dict values $core_driver_cells]]
+    foreach cell [list cdac comparator {*}$drivers] {
         set path [file join $outdir gds $cell.gds]
         if {![file exists $path]} {
             ceral::fail "the core needs $path, which is not built"
         }
         gds read $path
+    }
+    set frames [dict create]
+    foreach cell $drivers {
+        dict set frames $cell [ceral::cell_frame $cell {in out vdd vss}]
     }
     set spans [ceral::core_side core_side $outdir]
 
@@ -318,7 +327,7 @@ proc ceral::cdc_core {name outdir} {
             [ceral::core_port $net]
     }
 
-    ceral::core_drivers $rail_y
+    ceral::core_drivers $rail_y $frames
     ceral::write_gds $name $outdir
 }
 
@@ -335,18 +344,28 @@ proc ceral::core_port {net} {
 # at the gap between two array columns, where no wire of the array runs, to
 # the bit's bus, which reaches every gap of its half.
 
-proc ceral::core_drivers {rail_y} {
+proc ceral::core_drivers {rail_y frames} {
     variable core_gap
-    variable core_driver_y
-    variable core_inverter_y
+    variable core_driver_top
+    variable core_driver_cells
     variable core_edge
-    set yd $core_driver_y
-    set yp $core_inverter_y
     set west [expr {-$core_edge - 2.3}]
     set east [expr {$core_edge + 2.3}]
 
+    # Hang every driver from one top edge
+    set driver_y [dict create]
+    set strap_low $core_driver_top
+    dict for {bit cell} $core_driver_cells {
+        set frame [dict get $frames $cell]
+        set y [expr {$core_driver_top - [dict get $frame top]}]
+        dict set driver_y $bit $y
+        set strap_low [expr {min($strap_low, $y + [dict get $frame vss y])}]
+    }
+    set unit [dict get $frames ceral_inverter]
+
     # Lay the rails under the driver row and under the inverter row
-    set rails [dict create vss_d [expr {$yd - 3.0}] vref_d [expr {$yd - 4.0}] \
+    set yp [expr {$strap_low - 2.58 - 5.0}]
+    set rails [dict create vss_d [expr {$strap_low - 1.58}] vref_d [expr {$strap_low - 2.58}] \
         vdd_p [expr {$yp - 3.0}] vss_p [expr {$yp - 4.0}]]
     dict for {key y} $rails {
         ceral::rect m3 $west [expr {$y - 0.25}] $east [expr {$y + 0.25}]
@@ -365,43 +384,50 @@ proc ceral::core_drivers {rail_y} {
     # Place each bit's drivers at its gap, upper bits on the upper buses
     for {set gap 0} {$gap < 10} {incr gap} {
         set bit [expr {9 - $gap}]
+        set cell [dict get $core_driver_cells $bit]
+        set frame [dict get $frames $cell]
+        set yd [dict get $driver_y $bit]
+        set out_y [expr {$yd + [dict get $frame out y]}]
+        set in_y [expr {$yd + [dict get $frame in y]}]
         set level [expr {$gap % 5}]
         set bus_y [expr {-0.15 - 2.0 - $level * 1.0 - 0.5}]
         set cell_x [expr {12.3 * $gap + 11.55}]
         foreach side {x y} {
             set riser [expr {$side eq "x" ? -($cell_x + $core_gap) : $cell_x + $core_gap}]
             set origin [expr {$riser + 1.8}]
-            ceral::place ceral_inverter $origin $yd
+            ceral::place $cell $origin $yd
 
             # Rise from the output to the bus and extend the bus to the riser
-            ceral::rect m1 [expr {$riser - 0.16}] [expr {$yd + 0.585}] [expr {$origin - 0.1}] [expr {$yd + 0.815}]
-            ceral::via_at via1 $riser [expr {$yd + 0.7}]
-            ceral::rect m2 [expr {$riser - 0.16}] [expr {$yd + 0.7}] [expr {$riser + 0.16}] [expr {$bus_y + 0.5}]
+            ceral::rect m1 [expr {$riser - 0.16}] [expr {$out_y - 0.115}] [expr {$origin - 0.1}] [expr {$out_y + 0.115}]
+            ceral::via_at via1 $riser $out_y
+            ceral::rect m2 [expr {$riser - 0.16}] $out_y [expr {$riser + 0.16}] [expr {$bus_y + 0.5}]
             ceral::via_at via2 $riser [expr {$bus_y + 0.25}]
 
             # Tie the supplies down to the rails
-            ceral::core_ties $origin $yd [dict get $rails vss_d] [dict get $rails vref_d]
+            ceral::core_ties $origin $yd $frame [dict get $rails vss_d] [dict get $rails vref_d]
 
             # Feed the input from b, or on the Y side from an inverter of b
             set drop [expr {$origin - 2.6}]
-            ceral::rect m1 [expr {$drop - 0.16}] [expr {$yd + 1.39}] [expr {$origin - 0.1}] [expr {$yd + 1.62}]
-            ceral::via_at via1 $drop [expr {$yd + 1.505}]
+            ceral::rect m1 [expr {$drop - 0.16}] [expr {$in_y - 0.115}] [expr {$origin - 0.1}] [expr {$in_y + 0.115}]
+            ceral::via_at via1 $drop $in_y
             if {$side eq "x"} {
                 set low [dict get $b_y $bit]
-                ceral::rect m2 [expr {$drop - 0.16}] $low [expr {$drop + 0.16}] [expr {$yd + 1.505}]
+                ceral::rect m2 [expr {$drop - 0.16}] $low [expr {$drop + 0.16}] $in_y
                 ceral::via_at via1 $drop $low
                 continue
             }
+            set pre_out [expr {$yp + [dict get $unit out y]}]
+            set pre_in [expr {$yp + [dict get $unit in y]}]
             ceral::place ceral_inverter $origin $yp
-            ceral::rect m2 [expr {$drop - 0.16}] [expr {$yp + 0.7}] [expr {$drop + 0.16}] [expr {$yd + 1.505}]
-            ceral::rect m1 [expr {$drop - 0.16}] [expr {$yp + 0.585}] [expr {$origin - 0.1}] [expr {$yp + 0.815}]
-            ceral::via_at via1 $drop [expr {$yp + 0.7}]
-            ceral::core_ties $origin $yp [dict get $rails vss_p] [dict get $rails vdd_p]
+            ceral::rect m2 [expr {$drop - 0.16}] $pre_out [expr {$drop + 0.16}] $in_y
+            ceral::rect m1 [expr {$drop - 0.16}] [expr {$pre_out - 0.115}] [expr {$origin - 0.1}] [expr {$pre_out + 0.115}]
+            ceral::via_at via1 $drop $pre_out
+            ceral::core_ties $origin $yp $unit [dict get $rails vss_p] [dict get $rails vdd_p]
             set feed [expr {$origin - 3.4}]
             set low [dict get $b_y $bit]
-            ceral::rect m1 [expr {$feed - 0.16}] [expr {$yp + 1.39}] [expr {$origin - 0.1}] [expr {$yp + 1.62}]
-            ceral::via_at via1 $feed [expr {$yp + 1.505}]
-            ceral::rect m2 [expr {$feed - 0.16}] $low [expr {$feed + 0.16}] [expr {$yp + 1.505}]
+            ceral::rect m1 [expr {$feed - 0.16}] [expr {$pre_in - 0.115}] [expr {$origin - 0.1}] [expr {$pre_in + 0.115}]
+            ceral::via_at via1 $feed $pre_in
+            ceral::rect m2 [expr {$feed - 0.16}] $low [expr {$feed + 0.16}] $pre_in
             ceral::via_at via1 $feed $low
         }
     }
@@ -429,12 +455,35 @@ proc ceral::core_drivers {rail_y} {
 
 # Tie an inverter's rings to the rails below it
 
-proc ceral::core_ties {origin y ground supply} {
-    foreach {offset rail} [list 1.0 $ground 5.0 $supply] {
+proc ceral::core_ties {origin y frame ground supply} {
+    set strap [expr {$y + [dict get $frame vss y]}]
+    foreach {offset rail} [list [expr {[dict get $frame vss x] + 1.56}] $ground \
+            [expr {[dict get $frame vdd x] + 1.29}] $supply] {
         set x [expr {$origin + $offset}]
-        set strap [expr {$y - 1.42}]
         ceral::via_at via1 $x $strap
         ceral::rect m2 [expr {$x - 0.16}] [expr {$rail - 0.2}] [expr {$x + 0.16}] $strap
         ceral::via_at via2 $x $rail
     }
+}
+
+# Read a placed cell's top edge and the centres of its labels, in um
+
+proc ceral::cell_frame {cell labels} {
+    variable grid
+    units internal
+    load $cell
+    select top cell
+    set frame [dict create top [expr {[lindex [box values] 3] * $grid}]]
+    foreach label $labels {
+        # Start from an empty box, since findlabel leaves the box alone when it finds nothing
+        box values 0 0 0 0
+        findlabel $label
+        lassign [box values] x0 y0 x1 y1
+        if {$x0 == $x1 && $y0 == $y1} {
+            ceral::fail "cell $cell has no label $label"
+        }
+        dict set frame $label x [expr {($x0 + $x1) / 2.0 * $grid}]
+        dict set frame $label y [expr {($y0 + $y1) / 2.0 * $grid}]
+    }
+    return $frame
 }

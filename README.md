@@ -19,7 +19,8 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_nwell_ring | `ceral::nwell_ring` | `layout/nwell_ring.tcl` | n-tap ring in n-well, 5 by 5 um inside, 0.5 um wide |
 | comparator | `ceral::comparator` | `layout/comparator.tcl` | the converter's StrongARM comparator with its SR latch |
 | comparator_stage | `ceral::comparator_stage` | `layout/comparator_stage.tcl` | the comparator's tail and input pair alone, for the noise bench |
-| ceral_inverter | `ceral::inverter` | `layout/inverter.tcl` | nfet_01v8 of 1/0.15 um and two pfet_01v8 fingers of 1/0.25 um, each row in its own ring, the bit drivers and the switch controls |
+| ceral_inverter | `ceral::inverter` | `layout/inverter.tcl` | nfet_01v8 of 1/0.15 um and two pfet_01v8 fingers of 1/0.25 um, each row in its own ring, the lower bit drivers, the Y inverters of `b` and the switch controls |
+| ceral_driver2, 4, 8, 16 | `ceral::inverter` | `layout/inverter.tcl` | the drivers of the upper groups of 2, 4, 8 and 16 units, two nfet_01v8 and four pfet_01v8 fingers of g/2 um (L 0.15 and 0.25 um) |
 | cdc_core | `ceral::cdc_core` | `layout/cdc_core.tcl` | the converter core laid out whole from the cells above and `xschem/cdc_core.sch` |
 | cdac | `ceral::split_array` | `layout/cdac.tcl` | the converter's split array, upper and lower halves of 16, 8, 4, 2 and 1 units and Cs of one unit, common-centroid, inside a ring of dummy units |
 
@@ -72,7 +73,19 @@ The generator stops with a message beginning `ceral:` and writes no file when th
 
 ### The core
 
-`ceral::cdc_core` (in `layout/ceral/core.tcl`) reads the signed-off GDS of `cdac`, `comparator` and `ceral_inverter` and places them. The two arrays sit side by side, X mirrored, so both top exits face the axis at the same distance, and `topx` and `topy` reach the comparator's inputs along mirrored met4 straps. On each side of the comparator a switch block holds the reset gate (`top` to `vcm`, lvt, 4 fingers of 1/0.5 um a device), the s2 gate (sensor pin to `top`, the same size), the precharge gate (`cxp` to `vref` or `cxn` to `vss`, standard devices of the same size) and the two control inverters for `s1` and `s2`. Its devices are drawn as strips in a p-tap block and an n-well block and routed to met2 columns, as in the comparator. The shared nets run on met3 rails above everything. Under each array one driver per bit sits at the gap between two array columns, and its output rises in met2 to the bit's bus, which reaches every gap of its half. X is driven from `b`, Y from a row of inverters of `b`, and both drivers run from `vref`. The `b` inputs run in met1 across the bottom, and met4 straps at both edges carry `vss`, `vdd` and `vref` between the rails. `xschem/cdc_core.sch` is the LVS reference, with the generators' netlists of the array, the gates and the inverter appended by `make`.
+`ceral::cdc_core` (in `layout/ceral/core.tcl`) reads the signed-off GDS of `cdac`, `comparator`, `ceral_inverter` and the four sized drivers and places them. The two arrays sit side by side, X mirrored, so both top exits face the axis at the same distance, and `topx` and `topy` reach the comparator's inputs along mirrored met4 straps. On each side of the comparator a switch block holds the reset gate (`top` to `vcm`, lvt, 4 fingers of 1/0.5 um a device), the s2 gate (sensor pin to `top`, the same size), the precharge gate (`cxp` to `vref` or `cxn` to `vss`, standard devices of the same size) and the two control inverters for `s1` and `s2`. Its devices are drawn as strips in a p-tap block and an n-well block and routed to met2 columns, as in the comparator. The shared nets run on met3 rails above everything. Under each array one driver per bit sits at the gap between two array columns, and its output rises in met2 to the bit's bus, which reaches every gap of its half. The drivers hang from one top edge, so the taller ones reach further down. X is driven from `b`, Y from a row of inverters of `b`, and both drivers run from `vref`. The `b` inputs run in met1 across the bottom, and met4 straps at both edges carry `vss`, `vdd` and `vref` between the rails. `xschem/cdc_core.sch` is the LVS reference, with the generators' netlists of the array, the gates and the inverter appended by `make`.
+
+Each upper driver is sized with its group, so bits 9 to 5 switch with one time constant. The lower drivers reach `top` only through Cs and are one unit each. A unit is the inverter `ceral_inverter`, an nfet of 1/0.15 um and two pfet fingers of 1/0.25 um. The sized drivers come from the same generator (`layout/inverter.tcl`) with two nfet and four pfet fingers of g/2 um for a group of g units, so each keeps the unit's width and fits its gap.
+
+| cell | bits | group (units) | nfet | pfet |
+|---|---|---|---|---|
+| `ceral_driver16` | 9 | 16 | 2 x 8/0.15 um | 4 x 8/0.25 um |
+| `ceral_driver8` | 8 | 8 | 2 x 4/0.15 um | 4 x 4/0.25 um |
+| `ceral_driver4` | 7 | 4 | 2 x 2/0.15 um | 4 x 2/0.25 um |
+| `ceral_driver2` | 6 | 2 | 2 x 1/0.15 um | 4 x 1/0.25 um |
+| `ceral_inverter` | 5 to 0, the Y inverters of `b`, the `s1` and `s2` inverters | 1 | 1 x 1/0.15 um | 2 x 1/0.25 um |
+
+With one unit inverter on every bit, as first drawn, the carry bench on the schematic counted 3 wrong decisions at every corner. The comparator's clock edge kicks both top plates, and each array's bottom plates absorb the kick through their drivers. A 4 pF group behind one unit recovers far more slowly than a one-unit group behind the same inverter, and the X plates of a 1 are held by the PMOS while the Y plates are held by the NMOS. The offset then follows the bit pattern and not the code, and the carries 127 to 128, 191 to 192 and 255 to 256 fell 0.47 to 0.85 LSB off the line through the two reference offsets. Ideal drivers gave no wrong decision, and ten times wider unit drivers still gave one at ss. Runs outside the repository on copies of the schematic netlist, with a copy of the carry bench that bisects each carry, put the largest carry residue at 0.85 LSB at ss with unit drivers, 0.11 LSB with every group sized, 0.11 LSB with the upper groups sized and the lower ones at one unit, and 0.10 LSB with the drawn cells (0.002 to 0.046 LSB at tt). On the extracted core the same copy gave at most 0.097 LSB at tt, ss and ff.
 
 | pin | layer | place |
 |---|---|---|
@@ -81,7 +94,7 @@ The generator stops with a message beginning `ceral:` and writes no file when th
 | clk, outp, outn | met2 | top of the comparator's columns |
 | b9 to b0 | met1 | west end of the tracks at the bottom |
 
-From `signoff run signoff/cdc.toml --only drc,lvs,pex` on this layout, DRC is clean, LVS matches 438 devices and 21 ports, the extraction holds 3798 fF of wiring, and the ring check reports 0 findings. The cell is 296.6 by 240.6 um, 71,350 um2 of bounding box (measured in KLayout), against the row's 80,000 um2. The space above the arrays beside the comparator is empty. Moving the comparator and the switch blocks into a wider gap between the arrays should shrink the cell, which was not tried. The port-order item of LVS reads the LEF view of release 0.3 and stays open until it exists.
+From `signoff run signoff/cdc.toml --only drc,lvs,pex` on this layout, DRC is clean, LVS matches 462 devices and 21 ports, and the ring check reports 0 findings on the core and on each driver. The cell is 296.6 by 247.6 um, and `signoff` measures 73,426 um2 of bounding box against the row's 80,000 um2. The space above the arrays beside the comparator is empty. Moving the comparator and the switch blocks into a wider gap between the arrays should shrink the cell, which was not tried. The port-order item of LVS reads the LEF view of release 0.3 and stays open until it exists.
 
 ### The core's benches
 
@@ -91,18 +104,37 @@ Each bench places 1 pF from `cxp` and from `cxn` to `vss`, puts the sensor betwe
 |---|---|---|---|
 | settle | `benches/settle.sp` | `error_lsb`, eight settling errors as magnitudes in LSB at the decision instant (MSB and bit 4 at 3 pF, at the model's 511 to 512 transition and at 6 pF, and the reset residue after conversions ending at 1023 and at 0), `rail_excursion_v` over the return to sampling at 6 pF, and `drift_v_per_bit`, the leakage drift of V(topx) - V(topy) per bit cycle with the clock held low | `settling`, at most 0.5 LSB, and `return_excursion`, at most 0.3 V |
 | power | `benches/power.sp` | `supply_ua`, the mean current from vdd, vref and vcm over the second of two 100 us periods at 3 pF, every bit tried and rejected bits switched back | `supply_current`, at most 3 uA |
+| carry | `benches/carry.sp` | `wrong_decisions`, the decisions a quarter LSB either side of the carries 95 to 96, 127 to 128, 191 to 192, 255 to 256 and 511 to 512 that disagree with the model corrected by the line through the offsets of the reference transitions 100 to 101 and 600 to 601, each found by halving 0 to 6 pF 16 times | `carry`, at most 0 |
+
+The carry model's LSB is Cu/32 with Cu from the kit's formula, and a transition from code - 1 to code lies where Cu/32 times the code equals Cx + (Cpp + Cpn)/4. The bench stops with `no_transition_found` when a reference transition or a carry's trials fall outside 0 to 6 pF. Its tolerance is reltol 1e-5, since at 1e-3 decisions 0.05 LSB apart in Cx were not monotonic.
 
 Figures from `signoff run signoff/cdc.toml --only spec` on the extracted core.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settle.error_lsb, worst of eight | 0.065 | 0.065 | 0.060 | at most 0.5 |
-| settle.rail_excursion_v | 0.005 | 0.005 | 0.032 | at most 0.3 |
+| settle.error_lsb, worst of eight | 0.063 | 0.073 | 0.079 | at most 0.5 |
+| settle.rail_excursion_v | 0.198 | 0.137 | 0.187 | at most 0.3 |
 | settle.drift_v_per_bit | 1.9e-7 | 1.1e-7 | 1.6e-6 | recorded for the sar bench |
-| power.supply_ua | 0.646 | 0.574 | 0.977 | at most 3 |
-| cdc_core.area_um2 | 71350 | | | at most 80,000 |
+| power.supply_ua | 0.645 | 0.577 | 0.978 | at most 3 |
+| carry.wrong_decisions | 0 | 0 | 0 | at most 0 |
+| carry.offset_100_101_lsb | 2.81 | 2.65 | 3.06 | none |
+| carry.offset_600_601_lsb | 26.1 | 23.2 | 29.8 | none |
+| cdc_core.area_um2 | 73,426 | | | at most 80,000 |
 
-`tests/test_core_benches.py` runs both decks on a copy of the core's topology in `tests/cases/core/` and compares the power figure at tt with the study's charge balance plus the comparator's energy (0.555 against 0.528 uA), within 20 percent. The settling errors of a few hundredths of an LSB are near the simulator's floor. The carry bench is not in the repository yet, and the settle bench has not yet been run at the four crossings.
+The reference offsets grow with the code because the extracted unit is about 4.7 percent above the kit's formula that the model uses, and the line through them takes that out.
+
+The return excursion grew from 0.005, 0.005 and 0.032 V with unit drivers to the figures above. The MSB driver now switches in about a nanosecond, far faster than the reset gate, so the top plate takes the whole step. On the Y side the other bits' plates are held high by their PMOS, which give way during that edge, so `topy` falls 1.1 V from VCM to -0.20 V at tt, where the plan's hand figure is 0.78 to 0.95 V. `topx` rises by 0.7 V. Both top plates were within 8 mV of VCM when the MSB cleared, in a run of the bench's 6 pF case outside CI, so an earlier reset would not help.
+
+The settle bench was run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners.
+
+| crossing | settle.error_lsb, worst | settle.rail_excursion_v |
+|---|---|---|
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.079 | 0.073 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.067 | 0.044 |
+| slow with low R and C (ss, 1.62 V, -40 C) | 0.087 | 0.148 |
+| fast with high R and C (ff, 1.98 V, 85 C) | 0.068 | 0.226 |
+
+`tests/test_core_benches.py` runs both decks on a copy of the core's topology in `tests/cases/core/` and compares the power figure at tt with the study's charge balance plus the comparator's energy (0.555 against 0.528 uA), within 20 percent. That copy keeps one unit inverter on every bit, as the core was first drawn, and its resistors were tuned on it. The settling errors of a few hundredths of an LSB are near the simulator's floor. `tests/test_carry.py` runs the carry deck at tt on the core's schematic from `build/netlist`, with elements from `tests/cases/carry/` planted inside a copy.
 
 ### Transistor rows and rings
 
@@ -376,7 +408,8 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_split_array.py` | the split array generator's refusals, its netlist's devices and ports for the converter's table and both fault tables, the layout against its own netlist after extraction, the labels, and the placement of each half |
 | `tests/test_cdac_weights.py` | the array bench on planted cases in `tests/cases/cdac/` (just past and just inside each of the three limits, a Cs short of the unit, two carry errors in both orders, 0.25 LSB on every upper group, missing and garbled netlists), the extracted array against a charge solution of its own capacitors and against Cu Cs / (Cs + 31 Cu + p), and the schematic's unit against the kit's formula at tt, ss and ff |
 | `tests/test_core_benches.py` | the settle and power benches on planted copies of the core's topology (an s2 switch just past and just inside the settling limit, a slow reset on either side, a planted leak against its hand drift, an open driver, missing and garbled inputs), and the power figure against the charge balance |
-| `tests/test_core_generators.py` | the inverter generator's refusals and netlist, and the core generator's refusal without its parts |
+| `tests/test_core_generators.py` | the inverter generator's refusals and netlist, the core generator's refusal without its parts, each bit's driver against its group, and the frame that the core reads from a driver against the row geometry and with a missing label |
+| `tests/test_carry.py` | the carry bench on the core's schematic (the core as drawn, 10 fF more on each pin against its hand shift, bit 7 one LSB heavy, 0.35 and 0.15 LSB heavy either side of the quarter-LSB trials, transitions below and above 0 to 6 pF and a carry below 0 pF, a garbled plant and a missing netlist) |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
