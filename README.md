@@ -121,6 +121,8 @@ Figures from `signoff run signoff/cdc.toml --only spec` on the extracted core.
 | carry.offset_600_601_lsb | 26.1 | 23.2 | 29.8 | none |
 | cdc_core.area_um2 | 73,426 | | | at most 80,000 |
 
+The settle bench's LSB voltage also gives the top-plate parasitic that the sizing takes as 0.3 pF. The LSB is 2 (Cu/32) VREF / ((31 + 31/32) Cu + C_p + 1 pF + 2 Cx), so its inverse is a straight line in Cx. From `lsb_at_3pf_mv` and `lsb_at_6pf_mv` of `signoff sim signoff/cdc.toml settle` at each corner, solved outside the repository, the line's slope gives Cu as 250.5, 282.4 and 220.7 fF at tt, ss and ff (the array bench measures 250.97, 283.21 and 220.90 fF), and its intercept gives C_p as 0.258, 0.234 and 0.280 pF on each top plate. That holds the comparator with `clk` low, the switches and the wiring, and lies inside the sizing's 0.3 pF. The comparator's larger input capacitance with `clk` high (262 to 275 fF, in the comparator section) is not in this figure, and its effect at the decision was not separated.
+
 The reference offsets grow with the code because the extracted unit is about 4.7 percent above the kit's formula that the model uses, and the line through them takes that out.
 
 The return excursion grew from 0.005, 0.005 and 0.032 V with unit drivers to the figures above. The MSB driver now switches in about a nanosecond, far faster than the reset gate, so the top plate takes the whole step. On the Y side the other bits' plates are held high by their PMOS, which give way during that edge, so `topy` falls 1.1 V from VCM to -0.20 V at tt, where the plan's hand figure is 0.78 to 0.95 V. `topx` rises by 0.7 V. Both top plates were within 8 mV of VCM when the MSB cleared, in a run of the bench's 6 pF case outside CI, so an earlier reset would not help.
@@ -309,7 +311,7 @@ The comparator's bench was also run once outside CI at the four crossings, with 
 
 No row is missed at a crossing.
 
-The comparator takes most of CI's time. `signoff run signoff/cdc.toml` runs its bench 43 times and the double-width fault 40 times more. In one run of `.ci/run` on a clean clone held to 2 cores, which took 14.1 minutes with the converter's array, the spec check of `signoff/cdc.toml` took 181 s, its faults check 373 s, and `make test` 249 s. Against the run of 13.4 minutes before the array, the array's bench added about 20 s to the spec check, the faults check took 15 s less than the 388 s of that run, and the array's two test files take about 16 s.
+The comparator and the core take most of CI's time. `signoff run signoff/cdc.toml` runs the comparator's bench 43 times and the double-width fault 40 times more. In one run of `.ci/run` on a clean clone of commit 13b699b held to 2 cores, which took 24.2 minutes, the spec check of `signoff/cdc.toml` took 334 s, its faults check 386 s, and `make test` 683 s. Against the run of 14.1 minutes with the array alone (181 s, 373 s and 249 s), the core's settle, power and carry benches added about 150 s to the spec check, and the core's tests about 430 s to `make test`, of which `tests/test_carry.py` takes about 5.5 minutes.
 
 ### The converter array bench
 
