@@ -105,6 +105,9 @@ Each bench places 1 pF from `cxp` and from `cxn` to `vss`, puts the sensor betwe
 | settle | `benches/settle.sp` | `error_lsb`, eight settling errors as magnitudes in LSB at the decision instant (MSB and bit 4 at 3 pF, at the model's 511 to 512 transition and at 6 pF, and the reset residue after conversions ending at 1023 and at 0), `rail_excursion_v` over the return to sampling at 6 pF, and `drift_v_per_bit`, the leakage drift of V(topx) - V(topy) per bit cycle with the clock held low | `settling`, at most 0.5 LSB, and `return_excursion`, at most 0.3 V |
 | power | `benches/power.sp` | `supply_ua`, the mean current from vdd, vref and vcm over the second of two 100 us periods at 3 pF, every bit tried and rejected bits switched back | `supply_current`, at most 3 uA |
 | carry | `benches/carry.sp` | `wrong_decisions`, the decisions a quarter LSB either side of the carries 95 to 96, 127 to 128, 191 to 192, 255 to 256 and 511 to 512 that disagree with the model corrected by the line through the offsets of the reference transitions 100 to 101 and 600 to 601, each found by halving 0 to 6 pF 16 times | `carry`, at most 0 |
+| convert | `benches/convert.sp` | `code`, one whole conversion at the given Cx, each bit tried for a microsecond, the clock high from 0.5 to 0.75 us of each cycle and the decision kept by the bench's ideal logic | none, a second simulation against the carry bench |
+
+`tests/test_convert.py` runs the conversion at tt on the core's schematic a quarter LSB either side of the transitions 600 to 601 and 511 to 512 that the carry bench's offset line predicts, and gets 600 and 601, and 511 and 512. A conversion takes about 12 s on the schematic. On the extracted core at tt, in a run outside the tests, 4.1979 and 4.2016 pF (the carry bench's 4.19975 pF less and more a quarter LSB) converted to 600 and 601 in about 20 s each.
 
 The carry model's LSB is Cu/32 with Cu from the kit's formula, and a transition from code - 1 to code lies where Cu/32 times the code equals Cx + (Cpp + Cpn)/4. The bench stops with `no_transition_found` when a reference transition or a carry's trials fall outside 0 to 6 pF. Its tolerance is reltol 1e-5, since at 1e-3 decisions 0.05 LSB apart in Cx were not monotonic.
 
@@ -411,6 +414,7 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_cdac_weights.py` | the array bench on planted cases in `tests/cases/cdac/` (just past and just inside each of the three limits, a Cs short of the unit, two carry errors in both orders, 0.25 LSB on every upper group, missing and garbled netlists), the extracted array against a charge solution of its own capacitors and against Cu Cs / (Cs + 31 Cu + p), and the schematic's unit against the kit's formula at tt, ss and ff |
 | `tests/test_core_benches.py` | the settle and power benches on planted copies of the core's topology (an s2 switch just past and just inside the settling limit, a slow reset on either side, a planted leak against its hand drift, an open driver, missing and garbled inputs), and the power figure against the charge balance |
 | `tests/test_core_generators.py` | the inverter generator's refusals and netlist, the core generator's refusal without its parts, each bit's driver against its group, and the frame that the core reads from a driver against the row geometry and with a missing label |
+| `tests/test_convert.py` | the conversion bench on the core's schematic either side of two transitions that the carry bench predicts, and a garbled plant and a missing netlist |
 | `tests/test_carry.py` | the carry bench on the core's schematic (the core as drawn, 10 fF more on each pin against its hand shift, bit 7 one LSB heavy, 0.35 and 0.15 LSB heavy either side of the quarter-LSB trials, transitions below and above 0 to 6 pF and a carry below 0 pF, a garbled plant and a missing netlist) |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
