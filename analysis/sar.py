@@ -37,11 +37,11 @@ REQUIRED = {
     "cpp_f": 1, "cpn_f": 1,
     "noise_v": 1, "drift_v_per_bit": 1, "seed": 1,
 }
-OPTIONAL = {"mismatch_samples": 1, "unit_area_um2": 1}
+OPTIONAL = {"mismatch_samples": 1, "unit_area_um2": 1, "mismatch_percent_um": 1}
 INTEGERS = ("seed", "mismatch_samples")
 POSITIVE = ("vref", "vcm", "unit_f", "x_upper_f", "x_lower_f", "x_scaling_f",
-            "y_upper_f", "y_lower_f", "y_scaling_f", "unit_area_um2")
-NOT_NEGATIVE = ("midx_parasitic_f", "midy_parasitic_f", "midx_coupling_f", "midy_coupling_f",
+            "y_upper_f", "y_lower_f", "y_scaling_f", "unit_area_um2", "mismatch_percent_um")
+NOT_NEGATIVE = ("midx_parasitic_f", "midy_parasitic_f",
                 "topx_parasitic_f", "topy_parasitic_f", "cpp_f", "cpn_f")
 
 
@@ -114,6 +114,12 @@ def check_values(values):
     for name in NOT_NEGATIVE:
         if values[name] < 0:
             raise InputError(f"{name} must not be negative, found {values[name]}")
+
+    # Take the coupling signed, as the cdac bench measures it, while Cs and it stay positive
+    for side in ("x", "y"):
+        bridge = values[f"{side}_scaling_f"] + values[f"mid{side}_coupling_f"]
+        if not bridge > 0:
+            raise InputError(f"{side}_scaling_f plus mid{side}_coupling_f must be positive, found {bridge}")
     if "mismatch_samples" in values:
         if values["mismatch_samples"] < 2:
             raise InputError(f"mismatch_samples must be at least 2, found {values['mismatch_samples']}")
@@ -292,7 +298,8 @@ def evaluate(values):
         progress("nominal weights at both offsets")
         return "nominal", at_offsets(converter, unit, np.random.default_rng(noise_seed))
 
-    sigma = MISMATCH_PERCENT_UM / 100.0 / math.sqrt(values["unit_area_um2"])
+    percent_um = values.get("mismatch_percent_um", MISMATCH_PERCENT_UM)
+    sigma = percent_um / 100.0 / math.sqrt(values["unit_area_um2"])
     mismatch_rng = np.random.default_rng(mismatch_seed)
     samples = []
     for index, seed in enumerate(noise_seed.spawn(count)):

@@ -98,7 +98,7 @@ def test_driver_sizes(report):
 def test_cell_frame(cell, width, tmp_path, report):
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     call = (f"gds read {{{gds}}}\n    set frame [ceral::cell_frame {cell} {{in out vss}}]\n"
-            "    puts \"FRAME top [dict get $frame top]\"\n"
+            "    puts \"FRAME top [dict get $frame top_edge]\"\n"
             "    foreach label {in out vss} { puts \"FRAME $label [dict get $frame $label x] [dict get $frame $label y]\" }")
     result = run_magic(call, tmp_path)
     assert result.returncode == 0, result.stderr

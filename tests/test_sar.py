@@ -364,6 +364,8 @@ BAD_INPUTS = {
     "nan_noise": {"noise_v": "nan"},
     "one_mismatch_sample": {"mismatch_samples": 1},
     "mismatch_without_area": {"mismatch_samples": 3, "unit_area_um2": None},
+    "zero_mismatch_figure": {"mismatch_samples": 3, "mismatch_percent_um": 0},
+    "negative_bridge": {"midx_coupling_f": f"{-2 * TT_UNIT_F:.5e}"},
     "uncomputable": {name: groups(TT_UNIT_F, scale=1e-3)
                      for name in ("x_upper_f", "x_lower_f", "y_upper_f", "y_lower_f")},
 }
@@ -418,3 +420,27 @@ def test_mismatch_dnl_near_share(tmp_path, report):
     assert done.returncode == 0, done.stderr
     assert figures["statistic"] == "3sigma"
     assert figures["dnl_max_lsb"] == pytest.approx(0.19, rel=0.5)
+
+
+# Scale the mismatch by the older MIM figure
+
+def test_older_mismatch_figure(tmp_path, report):
+    quiet = {"noise_v": TINY_NOISE_V, "midx_parasitic_f": 0, "midy_parasitic_f": 0,
+             "midx_coupling_f": 0, "midy_coupling_f": 0, "mismatch_samples": 40}
+    dnl = {}
+    for percent in (0.47, 2.8):
+        done, figures = run_script(write_input(tmp_path, f"mismatch_{percent}", mismatch_percent_um=percent, **quiet))
+        assert done.returncode == 0, done.stderr
+        dnl[percent] = figures["dnl_max_lsb"]
+    report(f"sar mismatch at 0.47 and 2.8 percent um: 3-sigma dnl {dnl[0.47]} and {dnl[2.8]} LSB")
+    assert dnl[2.8] / dnl[0.47] == pytest.approx(2.8 / 0.47, rel=0.3)
+
+
+# Take a negative mid coupling as measured
+
+def test_negative_mid_coupling(tmp_path, report):
+    path = write_input(tmp_path, "negative_coupling", midx_coupling_f="-0.3e-15", midy_coupling_f="-0.3e-15")
+    done, figures = run_script(path)
+    report(f"sar mid coupling -0.3 fF: exit {done.returncode}, dnl {figures.get('dnl_max_lsb')} LSB")
+    assert done.returncode == 0, done.stderr
+    assert figures["dnl_max_lsb"] <= LIMIT["dnl"]

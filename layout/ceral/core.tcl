@@ -217,7 +217,8 @@ proc ceral::climb {x y} {
 
 namespace eval ceral {
     variable core_gap 6.15
-    variable core_comparator_y 134.0
+    variable core_comparator_rise 3.5
+    variable core_rail_rise 66.0
     variable core_side_x 32.0
     variable core_driver_top -9.13
     variable core_edge 146.0
@@ -229,7 +230,8 @@ namespace eval ceral {
 
 proc ceral::cdc_core {name outdir} {
     variable core_gap
-    variable core_comparator_y
+    variable core_comparator_rise
+    variable core_rail_rise
     variable core_side_x
     variable core_edge
     variable core_driver_cells
@@ -244,6 +246,7 @@ proc ceral::cdc_core {name outdir} {
         }
         gds read $path
     }
+    set exit [ceral::cell_frame cdac {top}]
     set frames [dict create]
     foreach cell $drivers {
         dict set frames $cell [ceral::cell_frame $cell {in out vdd vss}]
@@ -251,7 +254,10 @@ proc ceral::cdc_core {name outdir} {
     set spans [ceral::core_side core_side $outdir]
 
     ceral::new_cell $name
-    set yc $core_comparator_y
+
+    # Stand the straps, the comparator and the rails on the array's top edge
+    set strap_y [expr {[dict get $exit top_edge] + 1.38}]
+    set yc [expr {$strap_y + $core_comparator_rise}]
 
     # Place the arrays, X mirrored, and the comparator on the axis
     ceral::place cdac [expr {-$core_gap}] 0 1
@@ -264,26 +270,28 @@ proc ceral::cdc_core {name outdir} {
 
     # Run topx and topy from the exits to the comparator inputs
     foreach sign {-1 1} pad_y {9.225 4.215} {
-        set exit0 [expr {$sign * ($core_gap + 35.85)}]
-        set exit1 [expr {$sign * ($core_gap + 36.45)}]
+        set exit_x [dict get $exit top x]
+        set exit0 [expr {$sign * ($core_gap + $exit_x - 0.3)}]
+        set exit1 [expr {$sign * ($core_gap + $exit_x + 0.3)}]
         set riser [expr {$sign * 20.39}]
-        ceral::rect m4 [expr {min($exit0, $exit1)}] 128.6 [expr {max($exit0, $exit1)}] 131.1
-        ceral::rect m4 [expr {min($exit0, $exit1, $riser - 0.3)}] 130.5 [expr {max($exit0, $exit1, $riser + 0.3)}] 131.1
-        ceral::rect m4 [expr {$riser - 0.3}] 130.5 [expr {$riser + 0.3}] [expr {$yc + $pad_y + 1.0}]
+        ceral::rect m4 [expr {min($exit0, $exit1)}] [expr {[dict get $exit top y] - 0.27}] \
+            [expr {max($exit0, $exit1)}] [expr {$strap_y + 0.6}]
+        ceral::rect m4 [expr {min($exit0, $exit1, $riser - 0.3)}] $strap_y [expr {max($exit0, $exit1, $riser + 0.3)}] [expr {$strap_y + 0.6}]
+        ceral::rect m4 [expr {$riser - 0.3}] $strap_y [expr {$riser + 0.3}] [expr {$yc + $pad_y + 1.0}]
         ceral::rect m2 [expr {$riser - 0.16}] [expr {$yc + $pad_y - 0.37}] [expr {$riser + 0.16}] [expr {$yc + $pad_y + 0.37}]
         ceral::climb $riser [expr {$yc + $pad_y + 0.14}]
 
         # Take the block's top column down to the strap
         lassign [dict get $spans "top left"] cx low high
         set column [expr {$sign * ($core_side_x - $cx)}]
-        ceral::rect m2 [expr {$column - 0.13}] 131.2 [expr {$column + 0.13}] [expr {$yc + $low}]
-        ceral::via_at via3 $column 130.8
-        ceral::rect m3 [expr {$column - 0.21}] 130.59 [expr {$column + 0.21}] 131.81
-        ceral::via_at via2 $column 131.6
+        ceral::rect m2 [expr {$column - 0.13}] [expr {$strap_y + 0.7}] [expr {$column + 0.13}] [expr {$yc + $low}]
+        ceral::via_at via3 $column [expr {$strap_y + 0.3}]
+        ceral::rect m3 [expr {$column - 0.21}] [expr {$strap_y + 0.09}] [expr {$column + 0.21}] [expr {$strap_y + 1.31}]
+        ceral::via_at via2 $column [expr {$strap_y + 1.1}]
     }
 
     # Run the shared nets' rails above everything
-    set rail_y 200.0
+    set rail_y [expr {$yc + $core_rail_rise}]
     set rails {vss vdd vref vcm s1 s2}
     set west [expr {-$core_edge - 2.3}]
     set east [expr {$core_edge + 2.3}]
@@ -357,7 +365,7 @@ proc ceral::core_drivers {rail_y frames} {
     set strap_low $core_driver_top
     dict for {bit cell} $core_driver_cells {
         set frame [dict get $frames $cell]
-        set y [expr {$core_driver_top - [dict get $frame top]}]
+        set y [expr {$core_driver_top - [dict get $frame top_edge]}]
         dict set driver_y $bit $y
         set strap_low [expr {min($strap_low, $y + [dict get $frame vss y])}]
     }
@@ -473,7 +481,7 @@ proc ceral::cell_frame {cell labels} {
     units internal
     load $cell
     select top cell
-    set frame [dict create top [expr {[lindex [box values] 3] * $grid}]]
+    set frame [dict create top_edge [expr {[lindex [box values] 3] * $grid}]]
     foreach label $labels {
         # Start from an empty box, since findlabel leaves the box alone when it finds nothing
         box values 0 0 0 0

@@ -141,6 +141,29 @@ The settle bench was run once outside CI at the four crossings, with `signoff si
 
 `tests/test_core_benches.py` runs both decks on a copy of the core's topology in `tests/cases/core/` and compares the power figure at tt with the study's charge balance plus the comparator's energy (0.555 against 0.528 uA), within 20 percent. That copy keeps one unit inverter on every bit, as the core was first drawn, and its resistors were tuned on it. The settling errors of a few hundredths of an LSB are near the simulator's floor. `tests/test_carry.py` runs the carry deck at tt on the core's schematic from `build/netlist`, with elements from `tests/cases/carry/` planted inside a copy.
 
+### The sar bench
+
+`benches/sar.tcl` runs once per corner under `signoff` on the extracted core and feeds `analysis/sar.py`. The weights of X and Y, the `mid` parasitic and coupling come from the capacitors of the extracted netlist, with the MIM value of a one-device run at the corner, by the cdac bench's definitions. The pin parasitics and the top-plate parasitics come from charges on the core, the comparator's noise from `.noise` of the input stage copied from the netlist at the core's integration bias, and the leakage drift as the settle bench takes it. The bench adds the specified 1 pF to each pin, writes `sar_input.txt` into its run folder as the record of what the loop was fed, and runs the loop with 40 mismatch samples, the offset at plus and minus 25 mV, the coherent sine and the ramp. It runs the loop again under the kit's older MIM mismatch of 2.8 percent um over the side for the recorded `dnl_old_mismatch_lsb`. It stops on a netlist it can't read, a node without capacitance, a failed simulation, and a noise that is zero or not a number.
+
+This is the measured table of release 0.2, from `signoff sim signoff/cdc.toml sar --corner X` at each corner. `signoff run signoff/cdc.toml --only spec` gave the same worst figures.
+
+| figure | tt | ss | ff | limit | worst margin |
+|---|---|---|---|---|---|
+| enob (mean less 3 sigma) | 9.432 | 9.261 | 9.604 | at least 8.8 bit | 0.46 bit at ss |
+| dnl_max_lsb (mean plus 3 sigma) | 0.320 | 0.304 | 0.380 | at most 0.8 LSB | 0.42 LSB at ff |
+| inl_max_lsb (mean plus 3 sigma) | 0.354 | 0.296 | 0.354 | at most 1.0 LSB | 0.65 LSB at tt and ff |
+| gain_error_pct against equation (4) | -1.42 | -1.59 | +1.27 | within 2 percent (stretch) | 0.41 percent at ss |
+| enob against the paper's 9.3 bit | 9.432 | 9.261 | 9.604 | at least 9.3 (stretch) | missed at ss by 0.04 bit |
+| dnl_old_mismatch_lsb | 0.867 | 0.870 | 0.900 | recorded (stretch) | |
+| noise_uv | 114.8 | 92.5 | 136.1 | | |
+| drift_uv_per_bit | -0.166 | -0.640 | +1.61 | | |
+| top-plate parasitic of X (fF) | 169.9 | 164.2 | 168.9 | | |
+| pin parasitic of cxp (fF), before the 1 pF | 30.6 | 31.2 | 31.0 | | |
+
+The stretch ENOB of 9.3 bit is missed at ss. The gain error is close to the offset over VREF (1.39, 1.54 and 1.26 percent by hand), since the loop keeps the worse of plus and minus 25 mV. A run takes about 60 s a corner, about 20 s of it the two loops. The weights that the bench reads agree with the cdac bench's to the printed digits at tt, ss and ff. On the bench's record at tt, the noise-free loop converts 1, 3 and 5 pF to 193, 448 and 703, and `benches/convert.sp` on the extracted core gives the same codes, in runs outside the tests. The loop puts the carry bench's 600 to 601 transition (4.19975 pF) at 601.
+
+The top-plate parasitic here (about 170 fF with the comparator's clock low) is below the 0.258 pF that the settle bench's LSB implies. The comparator's input stage relaxes slowly with the clock low, so the charge figure depends on its window (182 fF at 1 us and 155 fF at 3 us). It only scales the LSB voltage, by under 1 percent. The model can't express a lower bit's direct coupling to the top plate (0.39 and 0.51 fF for bits 2 and 3), so the bench folds it into the lower group, which keeps every weight exact. The 2 fF between `topx` and `topy` and the 2.7 fF between `cxp` and `topx` are left out of the model.
+
 ### Transistor rows and rings
 
 A transistor row is one diffusion strip crossed by vertical gates. In the pair and the mirror each letter of the pattern is a unit of two fingers that share a drain, so sources fall between units and the devices interleave without sharing a drain. Each source and drain region has its own contact column in li, tapped onto a met1 track of its net that runs along the row over the diffusion. The gates of one net rise to a poly bar above the row and those of the other net fall to a bar below it. Dummy gates at the ends are tied through poly pads and li to the source beside them, so they are off and drop out of LVS.
@@ -185,7 +208,7 @@ Before any converter layout, the design's own study is code in `analysis/`, with
 | `python3 analysis/sizing.py` | the unit side chosen from the sensor range and 1 pF on each sensor pin (10.8 um), the sizing table at tt, ss and ff from the kit's MIM model, the LSB voltages, kT/C and the budgets |
 | `python3 analysis/sar.py INPUT` | `enob`, `dnl_max_lsb`, `inl_max_lsb` and `gain_error_pct` of the behavioural SAR loop fed with the measured capacitors of both arrays, the parasitics, the comparator noise and the leakage drift |
 
-`analysis/cdc_model.py` is the behavioural model. It solves the four floating nodes from charge conservation at each bit step, apart from equation (4), which `analysis/sizing.py` evaluates. The SAR loop drives it with a coherent sine of 4096 samples and 127 cycles over 3.0 pF plus and minus 2.95 pF for ENOB, and with a ramp from 0 to 6 pF of 64 steps per LSB for DNL and INL. It applies plus and minus 25 mV of offset and keeps the worse result. With `mismatch_samples` in its input it draws fixed-seed unit mismatch for X and Y apart and reports the mean plus 3 sigma of DNL and INL. `tests/cases/sar/nominal.txt` is a reference input and documents the names. `doc/hand_analysis.md` gives the figures and the command that made each.
+`analysis/cdc_model.py` is the behavioural model. It solves the four floating nodes from charge conservation at each bit step, apart from equation (4), which `analysis/sizing.py` evaluates. The SAR loop drives it with a coherent sine of 4096 samples and 127 cycles over 3.0 pF plus and minus 2.95 pF for ENOB, and with a ramp from 0 to 6 pF of 64 steps per LSB for DNL and INL. It applies plus and minus 25 mV of offset and keeps the worse result. With `mismatch_samples` in its input it draws fixed-seed unit mismatch for X and Y apart and reports the mean plus 3 sigma of DNL and INL. `mismatch_percent_um` sets the MIM mismatch (0.47 percent um over the side by default, the continuous models' figure). The `mid` coupling may be negative, as the `msb_unit_removed` fault measures it, while Cs plus the coupling stays positive. `tests/cases/sar/nominal.txt` is a reference input and documents the names. `doc/hand_analysis.md` gives the figures and the command that made each.
 
 On the nominal input, with the 10.8 um unit and 1 pF on each pin, the loop gives ENOB 9.55, DNL 0.18 LSB and INL 0.19 LSB at 3 sigma over 40 samples (`python3 analysis/sar.py tests/cases/sar/nominal.txt`). The sar bench of the core, which measures these inputs on the extracted netlist, comes with the core in release 0.2.
 
@@ -382,13 +405,13 @@ It recognises a MIM dummy only by that via3 tie, checks ring closure but not rin
 | a missing guard ring | `tests/faults/missing_guard_ring.patch` skips the ring in the pair generator | the ring check, "missing guard ring" |
 | missing transistor dummies | `tests/faults/missing_transistor_dummies.patch` generates the pair with no dummies, in layout and netlist alike | the ring check with `--matched`, "missing dummy" |
 | an input device at twice its width | `tests/faults/comparator_double_width.patch` gives the `inp` device 32 fingers against 16, in the schematic and the layout alike | not caught, listed in `signoff/pending` |
-| one unit removed from the upper MSB group | `tests/faults/msb_unit_removed.patch` sets the upper groups of `layout/cdac.tcl` to 15, 8, 4, 2 and 1 units | `spec:bit_weights`, at 33.3 to 33.4 LSB |
-| one extra unit in Cs | `tests/faults/cs_extra_unit.patch` sets Cs of `layout/cdac.tcl` to 2 units | `spec:bit_weights`, at 30.8 to 31.5 LSB |
+| one unit removed from the upper MSB group | `tests/faults/msb_unit_removed.patch` sets the upper groups of `layout/cdac.tcl` to 15, 8, 4, 2 and 1 units | `spec:bit_weights`, at 33.3 to 33.4 LSB, and `spec:dnl` |
+| one extra unit in Cs | `tests/faults/cs_extra_unit.patch` sets Cs of `layout/cdac.tcl` to 2 units | `spec:bit_weights`, at 30.8 to 31.5 LSB, and `spec:dnl` |
 | a top-plate net opened in the layout | `tests/faults/topx_strap_open.patch` leaves out the met4 strap from the X array's top exit in the core generator | lvs |
 
 `tests/test_faults.py` also applies the spacing cut to a copy and finds capm shapes closer than 0.84 um in the rebuilt array, and none in the clean one.
 
-Both array faults patch the group table that the layout and the netlist read alike, so each passes LVS. Each has a second entry in `signoff/cdc.toml` that expects `spec:dnl`. The DNL row has no bench until the sar bench exists, so those two entries stay open in `signoff/pending`.
+Both array faults patch the group table that the layout and the netlist read alike, so each passes LVS. Each has a second entry in `signoff/cdc.toml` that expects `spec:dnl`, which the sar bench on the whole core fails (1.84 LSB of DNL at tt for the extra Cs unit, in `signoff sim` on a patched copy outside CI). The extra Cs unit makes the array one row taller, so the core stands its straps, comparator and rails on the array's top edge, read from its `top` label.
 
 The doubled input device is a fault of `signoff/cdc.toml`, expected to fail `spec:offset`. It passes LVS, and over 40 samples at tt it moves the offset to a mean of -13.2 mV with a sigma of 0.90 mV, so mean minus 3 sigma is -15.9 mV, inside the row's 25 mV. The doubled device brings twice its drain capacitance to p along with twice the current, so p falls only a little faster than q. The design is not made weaker to catch it, and the fault stays listed as a miss with these figures.
 
@@ -415,9 +438,10 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_core_benches.py` | the settle and power benches on planted copies of the core's topology (an s2 switch just past and just inside the settling limit, a slow reset on either side, a planted leak against its hand drift, an open driver, missing and garbled inputs), and the power figure against the charge balance |
 | `tests/test_core_generators.py` | the inverter generator's refusals and netlist, the core generator's refusal without its parts, each bit's driver against its group, and the frame that the core reads from a driver against the row geometry and with a missing label |
 | `tests/test_convert.py` | the conversion bench on the core's schematic either side of two transitions that the carry bench predicts, and a garbled plant and a missing netlist |
+| `tests/test_sar_bench.py` | the sar bench at tt on the extracted core against the cdac bench's weights within 0.01 units, the loop's code on the bench's record against a transistor-level conversion of the extracted core at 5 pF after the offset at 1 pF (193 and 703 on both sides), and a missing netlist, a garbled netlist and a renamed bit node, each of which must fail |
 | `tests/test_carry.py` | the carry bench on the core's schematic (the core as drawn, 10 fF more on each pin against its hand shift, bit 7 one LSB heavy, 0.35 and 0.15 LSB heavy either side of the quarter-LSB trials, transitions below and above 0 to 6 pF and a carry below 0 pF, a garbled plant and a missing netlist) |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
-| `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, and bad inputs |
+| `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, the older MIM figure against the default by about their ratio, a negative `mid` coupling, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
 | `tests/test_comparator.py` | the comparator bench at tt, ss and ff on the schematic, the searched offset against a slow input ramp at one mismatch sample, planted offsets of 39 and 41 mV either side, the noise against the StrongARM hand formula, the S-curve of `benches/comparator_scurve.sp` on a planted 1 mV rms trrandom source, a slow latch side on either output, and a missing netlist, a garbled figure, no transition and a zero planted noise, each of which must fail |
 
