@@ -313,15 +313,41 @@ def evaluate(values):
     return "3sigma", three_sigma(samples)
 
 
+# Keep the codes of the measured weights
+# The sine's and the ramp's codes at each offset go to the folder for the datasheet, from the
+# weights as measured, without mismatch.
+
+def write_codes(values, folder):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise InputError(f"no such folder for the codes: {folder}")
+    converter = converter_of(values)
+    unit = values["unit_f"]
+    rng = np.random.default_rng(np.random.SeedSequence(values["seed"]).spawn(3)[2])
+    ramp = ramp_stimulus(ramp_step(unit))
+    for offset in SPEC_OFFSETS_V:
+        shifted = dataclasses.replace(converter, offset=offset)
+        label = f"{'plus' if offset > 0 else 'minus'}_{abs(offset) * 1e3:g}mv"
+        sine = cdc_model.convert(sine_stimulus(), SENSOR_RATIO, shifted, rng)
+        (folder / f"sine_codes_{label}.txt").write_text("".join(f"{int(code)}\n" for code in sine))
+        codes = cdc_model.convert(ramp, SENSOR_RATIO, shifted, rng)
+        (folder / f"ramp_codes_{label}.txt").write_text(
+            "".join(f"{cx:.6e} {int(code)}\n" for cx, code in zip(ramp, codes)))
+        progress(f"wrote the sine's and the ramp's codes at {offset * 1e3:+.1f} mV to {folder}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="SAR loop figures from measured weights")
     parser.add_argument("input", help="file of 'name = value' lines")
+    parser.add_argument("--codes", help="folder for the codes of the sine and the ramp")
     options = parser.parse_args(arguments)
 
     try:
         progress(f"reading {options.input}")
         values = read_input(options.input)
         statistic, figures = evaluate(values)
+        if options.codes:
+            write_codes(values, options.codes)
         bad = [name for name, value in figures.items() if not math.isfinite(value)]
         if bad:
             raise Uncomputable(f"cannot compute {', '.join(bad)}")

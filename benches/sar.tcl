@@ -442,12 +442,12 @@ proc write_input {path percent} {
 }
 
 # Run the loop and read its figures
-proc run_loop {name percent} {
+proc run_loop {name percent args} {
     global dir root
     set input [file join $dir $name.txt]
     write_input $input $percent
     progress "running the SAR loop on $input"
-    if {[catch {exec -ignorestderr python3 [file join $root analysis sar.py] $input 2>@ stderr} output]} {
+    if {[catch {exec -ignorestderr python3 [file join $root analysis sar.py] $input {*}$args 2>@ stderr} output]} {
         fail "analysis/sar.py failed on $input: $output"
     }
     set figures [dict create]
@@ -459,7 +459,7 @@ proc run_loop {name percent} {
     return $figures
 }
 
-set loop [run_loop sar_input 0.47]
+set loop [run_loop sar_input 0.47 --codes $dir]
 set old [run_loop sar_input_old_mismatch $old_mismatch_percent_um]
 
 # Print the figures

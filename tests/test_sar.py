@@ -444,3 +444,28 @@ def test_negative_mid_coupling(tmp_path, report):
     report(f"sar mid coupling -0.3 fF: exit {done.returncode}, dnl {figures.get('dnl_max_lsb')} LSB")
     assert done.returncode == 0, done.stderr
     assert figures["dnl_max_lsb"] <= LIMIT["dnl"]
+
+
+# Keep the codes for the datasheet
+
+def test_codes_written(tmp_path, report):
+    values = sar.read_input(NOMINAL)
+    sar.write_codes(values, tmp_path)
+    names = sorted(path.name for path in tmp_path.iterdir())
+    sine = [int(line) for line in (tmp_path / "sine_codes_plus_25mv.txt").read_text().split()]
+    ramp = [line.split() for line in (tmp_path / "ramp_codes_minus_25mv.txt").read_text().splitlines()]
+    codes = [int(code) for _, code in ramp]
+    report(f"files {names}; {len(sine)} sine codes, ENOB {sar.enob(sine):.3f}; {len(ramp)} ramp points, "
+           f"codes {codes[0]} to {codes[-1]}")
+    assert names == ["ramp_codes_minus_25mv.txt", "ramp_codes_plus_25mv.txt",
+                     "sine_codes_minus_25mv.txt", "sine_codes_plus_25mv.txt"]
+    assert len(sine) == sar.SINE_SAMPLES
+    assert sar.enob(sine) > 9.0
+    assert len(ramp) == len(sar.ramp_stimulus(sar.ramp_step(values["unit_f"])))
+    assert codes[0] < codes[-1] <= 1023
+
+
+def test_codes_refuse_missing_folder(tmp_path, report):
+    with pytest.raises(sar.InputError) as refusal:
+        sar.write_codes(sar.read_input(NOMINAL), tmp_path / "absent")
+    report(f"absent folder: {refusal.value}")

@@ -90,7 +90,8 @@ def test_weights_against_cdac_bench(extracted, report):
            f"gain {figures['gain_error_pct']} %; weight 9 of X {figures['weight_x9_ff']} fF against "
            f"{array['weight9_ff']:.6g} fF, worst difference {worst:.5f} units")
     assert worst <= AGREEMENT_UNITS
-    assert (extracted / "sar" / "sar_input.txt").is_file()
+    for name in ("sar_input.txt", "sine_codes_plus_25mv.txt", "ramp_codes_minus_25mv.txt"):
+        assert (extracted / "sar" / name).is_file(), name
 
 
 # Convert one Cx at transistor level and in the loop

@@ -160,7 +160,18 @@ This is the measured table of release 0.2, from `signoff sim signoff/cdc.toml sa
 | top-plate parasitic of X (fF) | 169.9 | 164.2 | 168.9 | | |
 | pin parasitic of cxp (fF), before the 1 pF | 30.6 | 31.2 | 31.0 | | |
 
-The stretch ENOB of 9.3 bit is missed at ss. The gain error is close to the offset over VREF (1.39, 1.54 and 1.26 percent by hand), since the loop keeps the worse of plus and minus 25 mV. A run takes about 60 s a corner, about 20 s of it the two loops. The weights that the bench reads agree with the cdac bench's to the printed digits at tt, ss and ff. On the bench's record at tt, the noise-free loop converts 1, 3 and 5 pF to 193, 448 and 703, and `benches/convert.sp` on the extracted core gives the same codes, in runs outside the tests. The loop puts the carry bench's 600 to 601 transition (4.19975 pF) at 601.
+The bench was run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. No binding row misses there.
+
+| crossing | enob | dnl_max_lsb | inl_max_lsb | gain_error_pct | dnl_old_mismatch_lsb |
+|---|---|---|---|---|---|
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | 9.241 | 0.308 | 0.307 | -1.59 | 0.877 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 9.569 | 0.367 | 0.363 | +1.54 | 0.894 |
+| slow with low R and C (ss, 1.62 V, -40 C) | 9.605 | 0.329 | 0.361 | -1.55 | 0.862 |
+| fast with high R and C (ff, 1.98 V, 85 C) | 9.268 | 0.314 | 0.358 | -1.31 | 0.860 |
+
+The bench also keeps the codes of the sine (`sine_codes_plus_25mv.txt`, `sine_codes_minus_25mv.txt`) and of the ramp (`ramp_codes_*.txt`, Cx in farads and the code) in its run folder, from the measured weights without mismatch, for the datasheet's spectrum and DNL and INL plots.
+
+The stretch ENOB of 9.3 bit is missed at ss and at the two crossings with high C, which have the largest array and so the smallest LSB voltage. The gain error is close to the offset over VREF (1.39, 1.54 and 1.26 percent by hand), since the loop keeps the worse of plus and minus 25 mV. A run takes about 60 s a corner, about 20 s of it the two loops. The weights that the bench reads agree with the cdac bench's to the printed digits at tt, ss and ff. On the bench's record at tt, the noise-free loop converts 1, 3 and 5 pF to 193, 448 and 703, and `benches/convert.sp` on the extracted core gives the same codes, in runs outside the tests. The loop puts the carry bench's 600 to 601 transition (4.19975 pF) at 601.
 
 The top-plate parasitic here (about 170 fF with the comparator's clock low) is below the 0.258 pF that the settle bench's LSB implies. The comparator's input stage relaxes slowly with the clock low, so the charge figure depends on its window (182 fF at 1 us and 155 fF at 3 us). It only scales the LSB voltage, by under 1 percent. The model can't express a lower bit's direct coupling to the top plate (0.39 and 0.51 fF for bits 2 and 3), so the bench folds it into the lower group, which keeps every weight exact. The 2 fF between `topx` and `topy` and the 2.7 fF between `cxp` and `topx` are left out of the model.
 
@@ -441,7 +452,7 @@ Release 0.1 can't be cut while these two rows stand. A release needs `signoff ru
 | `tests/test_sar_bench.py` | the sar bench at tt on the extracted core against the cdac bench's weights within 0.01 units, the loop's code on the bench's record against a transistor-level conversion of the extracted core at 5 pF after the offset at 1 pF (193 and 703 on both sides), and a missing netlist, a garbled netlist and a renamed bit node, each of which must fail |
 | `tests/test_carry.py` | the carry bench on the core's schematic (the core as drawn, 10 fF more on each pin against its hand shift, bit 7 one LSB heavy, 0.35 and 0.15 LSB heavy either side of the quarter-LSB trials, transitions below and above 0 to 6 pF and a carry below 0 pF, a garbled plant and a missing netlist) |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
-| `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, the older MIM figure against the default by about their ratio, a negative `mid` coupling, and bad inputs |
+| `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, the older MIM figure against the default by about their ratio, a negative `mid` coupling, the codes kept for the datasheet and a missing folder for them, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
 | `tests/test_comparator.py` | the comparator bench at tt, ss and ff on the schematic, the searched offset against a slow input ramp at one mismatch sample, planted offsets of 39 and 41 mV either side, the noise against the StrongARM hand formula, the S-curve of `benches/comparator_scurve.sp` on a planted 1 mV rms trrandom source, a slow latch side on either output, and a missing netlist, a garbled figure, no transition and a zero planted noise, each of which must fail |
 
