@@ -29,12 +29,36 @@ RING_CHECKS = \
 	ceral_driver16: \
 	cdc_core:
 
-.PHONY: all layouts schematics signoff test check-rings clean
+.PHONY: all setup layouts schematics signoff test check-rings carry-residue vcm-load verilog-params datasheet clean
 
 all: signoff
 
+# Install what the project imports and uses, once
+# pip installs the packages of requirements.txt, and apt-get the Debian packages of a tool that is
+# not on the path. The stamp keeps the set-up from running again until requirements.txt changes.
+DEBIAN_TOOLS = gnuplot:gnuplot-nox iverilog:iverilog verilator:verilator
+
+setup: build/stamp/setup
+
+build/stamp/setup: requirements.txt
+	@mkdir -p build/stamp
+	@echo "setup: installing the Python packages of requirements.txt"
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt > build/stamp/setup_pip.log 2>&1 \
+		|| { cat build/stamp/setup_pip.log; echo "setup: pip could not install requirements.txt" >&2; exit 1; }
+	@missing=""; \
+	for entry in $(DEBIAN_TOOLS); do \
+		command -v $${entry%%:*} > /dev/null || missing="$$missing $${entry#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+		echo "setup: installing$$missing with apt-get"; \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; } \
+			> build/stamp/setup_apt.log 2>&1 \
+			|| { cat build/stamp/setup_apt.log; echo "setup: apt-get could not install$$missing" >&2; exit 1; }; \
+	fi
+	@touch $@
+
 # Build every layout and netlist
-layouts: schematics $(foreach cell,$(CELLS),build/stamp/$(cell))
+layouts: schematics $(foreach cell,$(CELLS),build/stamp/$(cell)) build/lef/cdc_core.lef build/netlist/tb_cdc_core.spice
 
 build/stamp/%: layout/%.tcl $(wildcard layout/ceral/*.tcl)
 	@mkdir -p build/stamp
@@ -44,12 +68,25 @@ build/stamp/%: layout/%.tcl $(wildcard layout/ceral/*.tcl)
 # Build the core from the parts that it reads
 build/stamp/cdc_core: build/stamp/cdac build/stamp/comparator build/stamp/inverter
 
+# Write the core's abstract from its GDS, with a first line that says how
+# Copy it to lef/cdc_core.lef when the layout changes, where [[rebuilt]] holds it equal to this one.
+build/lef/cdc_core.lef: build/stamp/cdc_core layout/cdc_core_lef.tcl xschem/cdc_core.sym
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cdc_core_lef.tcl > build/stamp/cdc_core_lef.log 2>&1 \
+		|| { cat build/stamp/cdc_core_lef.log; exit 1; }
+	{ echo '# Abstract of cdc_core, written by make build/lef/cdc_core.lef from build/gds/cdc_core.gds (layout/cdc_core_lef.tcl), do not edit'; \
+		cat build/lef/magic/cdc_core.lef; } > $@
+
 # Netlist the schematics, each with its top level as a .subckt
 schematics: $(foreach cell,$(SCHEMATICS),build/netlist/$(cell).spice)
 
 build/netlist/%.spice: xschem/%.sch $(XSCHEMRC) $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist
 	$(XSCHEM) --rcfile $(XSCHEMRC) -n -s -q -x --no_x --tcl 'set undo_type memory; set lvs_netlist 1' -o build/netlist $< || { rm -f $@; exit 1; }
+
+# Netlist the core's test bench as a top level, with the generated cells that it includes
+build/netlist/tb_cdc_core.spice: xschem/tb_cdc_core.sch build/netlist/cdc_core.spice
+	@mkdir -p build/netlist
+	$(XSCHEM) --rcfile $(XSCHEMRC) -n -s -q -x --no_x --tcl 'set undo_type memory' -o build/netlist $< || { rm -f $@; exit 1; }
 
 # Rebuild the comparator when its input stage changes
 build/netlist/comparator.spice: xschem/comparator_stage.sch
@@ -62,11 +99,13 @@ build/netlist/cdc_core.spice: xschem/cdc_core.sch xschem/comparator.sch xschem/c
 	cat $(foreach cell,$(GENERATED),build/netlist/$(cell).spice) >> $@
 
 # Sign off every configuration, then print the open items
-signoff: layouts
+# The datasheet and the views run come last, because they read the tables that the other runs leave.
+signoff: setup layouts
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory datasheet verilog-params && signoff run signoff/views.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -79,8 +118,52 @@ check-rings: layouts
 	done; \
 	exit $$status
 
-test: layouts
-	$(PYTHON) -m pytest -v tests
+# Run the tests in parallel, one ngspice thread and one run folder a worker, a test file each
+TEST_WORKERS ?= $(shell nproc)
+RESIDUE_CORES ?= 3
+
+test: setup layouts
+	$(PYTHON) -m pytest -v -n $(TEST_WORKERS) --dist loadfile tests
+
+# Run a bench's variant on the extracted core at tt, ss and ff, outside CI
+# The variant and its configuration are written into build/FOLDER/, and build/FOLDER/FOLDER.txt
+# keeps what signoff prints. The arguments are the folder, the variant's generator in benches/,
+# the bench that it copies and the variant's bench name.
+define run_variant
+	@mkdir -p build/$(1)
+	tclsh benches/$(2).tcl benches/$(3).sp build/$(1)/$(2).sp
+	printf '%s\n' '# $(4) run, written by make' 'include = "signoff/cdc.toml"' '' \
+		'[[bench]]' 'name = "$(4)"' 'deck = "build/$(1)/$(2).sp"' > build/$(1)/cdc.toml
+	signoff sim build/$(1)/cdc.toml $(4) --corner tt,ss,ff -j $(RESIDUE_CORES) \
+		--out build/$(1)/run > build/$(1)/$(1).txt || { cat build/$(1)/$(1).txt; exit 1; }
+	cat build/$(1)/$(1).txt
+endef
+
+# Bisect the major carries of the extracted core
+carry-residue: layouts
+	$(call run_variant,residue,carry_residue,carry,carry_residue)
+
+# Measure the load on vcm of the extracted core
+vcm-load: layouts
+	$(call run_variant,load,vcm_load,power,load)
+
+# Write the Verilog model's parameters of each corner from the cdc run's sar records
+SAR_RECORDS ?= build/signoff/cdc/spec/sar
+
+verilog-params:
+	@for corner in tt ss ff; do \
+		tclsh verilog/cdc_params.tcl $(SAR_RECORDS)/$$corner/sar_input.txt build/verilog/$$corner/cdc_params.vh || exit 1; \
+	done
+
+# Write the datasheet from the sign-off runs of primitives, cdc and vbuf
+# Copy build/doc/datasheet.md and build/doc/datasheet/ to doc/ when a figure moves, where
+# signoff/views.toml holds the datasheet equal to the one just built.
+PICTURE_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+datasheet: setup layouts
+	@rm -rf build/doc
+	$(PICTURE_PYTHON) doc/layout_picture.py build/gds/cdc_core.gds cdc_core build/doc/datasheet/cdc_core.png
+	tclsh doc/datasheet.tcl . build/doc
 
 clean:
 	rm -rf build

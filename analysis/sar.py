@@ -195,6 +195,16 @@ def enob(codes):
     return float((sinad - 1.76) / 6.02)
 
 
+# Give the spectrum of a coherent sine, each bin in dB against the signal bin
+
+def spectrum(codes):
+    codes = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    with np.errstate(divide="ignore"):
+        levels = 10 * np.log10(np.maximum(power, 1e-30) / power[SINE_CYCLES])
+    return [(index, index / len(codes), float(level)) for index, level in enumerate(levels) if index > 0]
+
+
 # Find DNL and INL from the code transitions
 
 def linearity(start, step, codes, lsb):
@@ -217,7 +227,8 @@ def linearity(start, step, codes, lsb):
     dnl = np.diff(transitions) / average - 1.0
     inl = (transitions - transitions[0]) / average - (numbers - numbers[0])
     missing = [int(number) for number, width in zip(numbers[:-1], np.diff(transitions)) if width == 0]
-    return {"dnl": dnl, "inl": inl, "slope": 1.0 / average, "first": int(numbers[0]), "missing": missing}
+    return {"dnl": dnl, "inl": inl, "slope": 1.0 / average, "first": int(numbers[0]), "missing": missing,
+            "transitions": transitions, "numbers": numbers}
 
 
 # Measure every figure at one offset
@@ -315,7 +326,8 @@ def evaluate(values):
 
 # Keep the codes of the measured weights
 # The sine's and the ramp's codes at each offset go to the folder for the datasheet, from the
-# weights as measured, without mismatch.
+# weights as measured, without mismatch, with the ramp's transitions, DNL and INL by code and the
+# sine's spectrum in dB against its signal bin.
 
 def write_codes(values, folder):
     folder = Path(folder)
@@ -333,6 +345,12 @@ def write_codes(values, folder):
         codes = cdc_model.convert(ramp, SENSOR_RATIO, shifted, rng)
         (folder / f"ramp_codes_{label}.txt").write_text(
             "".join(f"{cx:.6e} {int(code)}\n" for cx, code in zip(ramp, codes)))
+        found = linearity(ramp[0], ramp[1] - ramp[0], codes, unit / CODES_PER_UNIT)
+        (folder / f"linearity_{label}.txt").write_text("".join(
+            f"{number} {edge:.6e} {dnl:.5f} {inl:.5f}\n"
+            for number, edge, dnl, inl in zip(found["numbers"], found["transitions"], found["dnl"], found["inl"])))
+        (folder / f"spectrum_{label}.txt").write_text(
+            "".join(f"{index} {ratio:.6f} {level:.3f}\n" for index, ratio, level in spectrum(sine)))
         progress(f"wrote the sine's and the ramp's codes at {offset * 1e3:+.1f} mV to {folder}")
 
 

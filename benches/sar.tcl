@@ -202,11 +202,16 @@ proc pwl {start changes} {
 }
 
 # Start a deck with the core and its supplies
+# midx and midy reach capacitors only, so a transient's operating point holds them at VCM with .ic,
+# as the core's benches do. A plain op or noise analysis ignores .ic and falls back to a transient
+# from zero for them. The noise deck's figures come from its copied input stage, whose nodes all
+# have a DC path, so the fallback does not move them.
 proc core_deck {title} {
     global header netlist vcm
     return [join [list "* $title" ".include $header" ".include $netlist" \
         "Vdd vdd 0 {vdd}" "Vss vss 0 0" "Vcm vcm 0 $vcm" \
-        "Xcore vdd vss vdd vcm cxp cxn s1 s2 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 clk outp outn cdc_core"] \n]
+        "Xcore vdd vss vdd vcm cxp cxn s1 s2 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 clk outp outn cdc_core" \
+        ".ic v(xcore.midx)=$vcm v(xcore.midy)=$vcm"] \n]
 }
 
 # Read the capacitors of the netlist

@@ -7,6 +7,14 @@ Vss vss 0 0
 Vcm vcm 0 0.9
 Xcore vdd vss vdd vcm cxp cxn s1 s2 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 clk outp outn cdc_core
 
+* Start the mid nodes at VCM
+* midx and midy reach capacitors only, so the operating point has no DC solution for them and
+* ngspice fell back to a transient from zero, which also left the comparator's tail node 0.23 V
+* above its DC value at tt. The capacitors are linear, so the start value moves no figure beyond
+* the simulator's tolerance. Starting them at 1.5 V and 0.3 V instead changed no carry decision,
+* the supply by under 0.5 percent and each settling error by under 0.005 LSB at tt, ss and ff.
+.ic v(xcore.midx)=0.9 v(xcore.midy)=0.9
+
 * Load the sensor pins
 Cpp cxp vss 1p
 Cpn cxn vss 1p

@@ -8,7 +8,9 @@ come from a second reading, were worked through on paper without simulation, and
 parts they touch are built. The last column names the test or run that covers each finding and says
 plainly when that test is not built yet. The study itself turned up the further findings S5 and S6. Findings
 T1 to T5 come from the plan's second round, after the specified sensor-pin stray (S2) grew the unit to
-10.8 um.
+10.8 um. Findings U1 to U8 come from the plan's third round, which added release 0.3 (the views of the core,
+the VCM buffer) and the comparator's systematic-offset row. Most of what covers them is part of release 0.3
+and is not built yet, and the last column says so row by row.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +248,76 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
        DNL at that bit's major carry, within 0.25 LSB.
      - The row ``bit_weights`` on the extracted array (0.121, 0.107 and 0.137 LSB at tt, ss and ff), and the
        bench's test case with 0.25 LSB on every upper group, which reads about 0.75 LSB and fails the row.
+   * - U1
+     - The kick bench ran two conversions at 6 pF in the settle bench's 15.1 us timing with forced codes. The
+       power bench's deck on the extracted core draws 75.1 pC a conversion at tt, which is 4.97 uA over
+       15.1 us, so the 3 uA row of the core and buffer failed before the buffer drew anything, and no code
+       could be compared with the ideal source.
+     - high
+     - The kick bench runs two conversions, each in the power bench's 100 us period, with the bits decided by
+       the ideal bench logic of ``benches/convert.sp``, and prints the error, the mean supply over the second
+       period and the code.
+     - Not built yet. The kick bench of ``signoff/vbuf.toml`` and its code test against ``benches/convert.sp``
+       come with the buffer in release 0.3.
+   * - U2
+     - A ``[[rebuilt]]`` entry for the datasheet in ``signoff/cdc.toml`` compares two outputs of the same
+       committed tables, so a layout change that moves ENOB leaves it passing. ``signoff`` runs
+       ``[[rebuilt]]`` before the spec check and empties the run folder first, so a configuration can't hold
+       the tables that its own run writes.
+     - medium
+     - ``make datasheet`` builds the datasheet after the sign-off runs of ``primitives``, ``cdc`` and ``vbuf``,
+       and a fourth configuration, ``signoff/views.toml``, run last, holds the committed copy equal to it. Its
+       binding row is ``model_code``.
+     - ``signoff/views.toml`` holds ``doc/datasheet.md`` equal to the one that ``make datasheet`` writes after
+       the runs of primitives, cdc and vbuf, and its fault ``datasheet_figure_changed`` fails that item.
+   * - U3
+     - gnuplot, which draws the datasheet's plots, is not on a new machine, and ``.ci/run`` installed only
+       Python packages.
+     - low
+     - ``.ci/run`` installs gnuplot-nox with apt-get and names gnuplot, Icarus Verilog and Verilator in its
+       tool check.
+     - ``make setup``, which ``.ci/run`` calls first, installs gnuplot-nox, Icarus Verilog and Verilator with
+       apt-get where they are missing, and the tool check of ``.ci/run`` names all three.
+   * - U4
+     - One weight changed by 1e-18 F moves 1 to 4 of the 48,963 ramp codes at each corner, and 1e-19 F on the
+       unit changes the Cx text of most lines, so a byte comparison of the plot tables fails on noise.
+     - medium
+     - Only the datasheet, with its figures rounded to the printed digits, is held equal. The plot tables and
+       SVG files are committed with their generator and not compared, and the datasheet says so.
+     - The rebuilt item of ``signoff/views.toml`` compares the committed datasheet, written by a run in the
+       work tree, with the one that ``.ci/run`` writes on a clean clone.
+   * - U5
+     - A commit can't hold its own hash, dates differ between runs, and the GDS carries Magic's write time,
+       so a datasheet that names its run by any of these never equals its committed copy.
+     - medium
+     - The datasheet names its run by the configurations and the version of ``signoff`` only.
+     - The same rebuilt item as U4. The datasheet's first line names the configurations and ``signoff``'s
+       version only.
+   * - U6
+     - The sar record holds no offset, and the run's only offsets are the 3-sigma bounds and the loop's
+       25 mV. With +2.76 mV the Verilog model's code at 5.3 pF moves by 2 and ``model_code`` fails.
+     - medium
+     - The views bench runs the model with no offset, since the drawn comparator's offset without mismatch
+       is about 0.1 LSB. The row ``systematic_offset`` of ``signoff/cdc.toml`` holds that offset within
+       1.25 mV at tt, ss and ff.
+     - The row ``systematic_offset`` of ``signoff/cdc.toml``, and ``model_code`` of ``signoff/views.toml`` at
+       tt, ss and ff with its fault ``model_bits_swapped``, which fails it.
+   * - U7
+     - Icarus Verilog's ``vvp`` prints a ``$error`` and exits 0, so no bench or misuse test could fail by
+       exit status. The bench logic of ``benches/convert.sp`` also changes ``b`` exactly 0.5 us before the
+       clock, on the bound of the model's timing check.
+     - medium
+     - The model counts its reports and each of the project's test benches ends with ``$fatal`` on a nonzero
+       count. The timing check has 1 ns of tolerance.
+     - ``tests/test_verilog.py`` runs one misuse case for each check just past its limit, one just inside
+       where the check has a limit, and a clean conversion with no report.
+   * - U8
+     - The tool check of ``.ci/run`` comes before any install, so a tool that CI installs fails the first
+       step on a new machine. ``make test`` runs before any sign-off run, so the Verilog tests have no
+       weights from ``build/signoff/cdc/spec/sar/``.
+     - low
+     - ``.ci/run`` installs before it checks. The Verilog tests read the weights of one named run committed
+       in ``tests/cases/``.
+     - ``.ci/run`` installs its packages, Icarus Verilog and Verilator before the tool check, and runs on a
+       clean clone with an empty HOME. The Verilog tests read the records of the 8-core CI run of commit
+       81cd18c, committed in ``tests/cases/verilog/``. gnuplot comes with the datasheet (U3).

@@ -32,7 +32,8 @@ AGREEMENT = 0.03
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     done = subprocess.run(
-        ["signoff", "extract", "signoff/primitives.toml", "ceral_cap_array5", "--to", str(folder)],
+        ["signoff", "extract", "signoff/primitives.toml", "ceral_cap_array5", "--to", str(folder),
+         "--out", str(folder / "log")],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert done.returncode == 0, done.stdout + done.stderr

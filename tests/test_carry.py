@@ -106,8 +106,8 @@ def test_against_core(case, shift, wrong, report):
 
 
 # Hold the quarter-LSB trials
-# The core's own residue at the two carries was 0.002 and 0.022 LSB at tt, by a bisecting copy of
-# the bench run outside the tests (the user guide's carry section), so 0.35 LSB lies past the trials
+# The core's own residue at the two carries is 0.007 and 0.025 LSB at tt on the schematic, which
+# tests/test_carry_residue.py measures with the bisecting variant, so 0.35 LSB lies past the trials
 # and 0.15 LSB inside them.
 
 @pytest.mark.parametrize("case, wrong", [("bit7_heavy_past", 2), ("bit7_heavy_inside", 0)])

@@ -66,7 +66,8 @@ EDGES = [
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     done = subprocess.run(
-        ["signoff", "extract", "signoff/cdc.toml", "cdac", "--to", str(folder)],
+        ["signoff", "extract", "signoff/cdc.toml", "cdac", "--to", str(folder),
+         "--out", str(folder / "log")],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert done.returncode == 0, done.stdout + done.stderr

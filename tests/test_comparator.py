@@ -2,6 +2,7 @@
 
 import math
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ NETLISTS = ROOT / "build" / "netlist"
 SCHEMATIC = (NETLISTS / "comparator.spice", NETLISTS / "comparator_stage.spice")
 CASES = ROOT / "tests" / "cases" / "comparator"
 CORNERS = tuple(spice.CORNERS)
+CONFIG = ROOT / "signoff" / "cdc.toml"
 
 FIGURES = (
     "offset_mv", "decision_ns", "decision_outp_ns", "decision_outn_ns", "integration_ns",
@@ -165,6 +167,29 @@ def test_offset_inside_range(case, planted, report):
     figures = spice.run(OFFSET_BENCH, CASES / f"{case}.spice", "tt", FIGURES)
     report(f"{case} at tt: offset_mv {figures['offset_mv']:.6g} against {planted} planted")
     assert figures["offset_mv"] == pytest.approx(planted, abs=PLANTED_AGREEMENT_MV)
+
+
+# Judge planted offsets just past and just inside the row systematic_offset, both signs
+
+def systematic_limits():
+    rows = tomllib.loads(CONFIG.read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "systematic_offset")
+    assert "samples" not in row
+    return row["min"], row["max"]
+
+
+@pytest.mark.parametrize("case, planted, inside", [
+    ("offset_plus_past", 1.29, False), ("offset_plus_inside", 1.21, True),
+    ("offset_minus_past", -1.29, False), ("offset_minus_inside", -1.21, True),
+])
+def test_systematic_offset_limit(case, planted, inside, report):
+    low, high = systematic_limits()
+    figures = spice.run(OFFSET_BENCH, CASES / f"{case}.spice", "tt", FIGURES)
+    held = low <= figures["offset_mv"] <= high
+    report(f"{case} at tt: offset_mv {figures['offset_mv']:.6g} against {planted} planted, "
+           f"row from {low} to {high} mV {'holds' if held else 'fails'}")
+    assert figures["offset_mv"] == pytest.approx(planted, abs=SEARCH_RESOLUTION_MV)
+    assert held == inside
 
 
 # A transition that can't be found voids the run: offsets just past the range, a pair whose gates

@@ -457,12 +457,36 @@ def test_codes_written(tmp_path, report):
     codes = [int(code) for _, code in ramp]
     report(f"files {names}; {len(sine)} sine codes, ENOB {sar.enob(sine):.3f}; {len(ramp)} ramp points, "
            f"codes {codes[0]} to {codes[-1]}")
-    assert names == ["ramp_codes_minus_25mv.txt", "ramp_codes_plus_25mv.txt",
-                     "sine_codes_minus_25mv.txt", "sine_codes_plus_25mv.txt"]
+    assert names == ["linearity_minus_25mv.txt", "linearity_plus_25mv.txt",
+                     "ramp_codes_minus_25mv.txt", "ramp_codes_plus_25mv.txt",
+                     "sine_codes_minus_25mv.txt", "sine_codes_plus_25mv.txt",
+                     "spectrum_minus_25mv.txt", "spectrum_plus_25mv.txt"]
     assert len(sine) == sar.SINE_SAMPLES
     assert sar.enob(sine) > 9.0
     assert len(ramp) == len(sar.ramp_stimulus(sar.ramp_step(values["unit_f"])))
     assert codes[0] < codes[-1] <= 1023
+
+
+# Keep the transitions by code and the spectrum, each against a second reading of the codes
+
+def test_linearity_and_spectrum_kept(tmp_path, report):
+    values = sar.read_input(NOMINAL)
+    sar.write_codes(values, tmp_path)
+    rows = [line.split() for line in (tmp_path / "linearity_minus_25mv.txt").read_text().splitlines()]
+    ramp = [line.split() for line in (tmp_path / "ramp_codes_minus_25mv.txt").read_text().splitlines()]
+    first_seen = {}
+    for cx, code in ramp:
+        first_seen.setdefault(int(code), float(cx))
+    number, edge = int(rows[10][0]), float(rows[10][1])
+    step = float(ramp[1][0]) - float(ramp[0][0])
+    levels = [line.split() for line in (tmp_path / "spectrum_plus_25mv.txt").read_text().splitlines()]
+    top = max(levels, key=lambda level: float(level[2]))
+    report(f"code {number} starts at {edge:.6e} F, the ramp first reads it at {first_seen[number]:.6e} F; "
+           f"largest DNL {max(abs(float(row[2])) for row in rows):.4f} LSB; spectrum peak at bin {top[0]}")
+    assert abs(edge - first_seen[number]) <= step
+    assert max(abs(float(row[2])) for row in rows) < 0.8
+    assert int(top[0]) == sar.SINE_CYCLES and float(top[2]) == 0.0
+    assert len(levels) == sar.SINE_SAMPLES // 2
 
 
 def test_codes_refuse_missing_folder(tmp_path, report):

@@ -30,7 +30,8 @@ AGREEMENT_UNITS = 0.01
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     for cell in ("cdc_core", "cdac"):
-        done = subprocess.run(["signoff", "extract", "signoff/cdc.toml", cell, "--to", str(folder)],
+        done = subprocess.run(["signoff", "extract", "signoff/cdc.toml", cell, "--to", str(folder),
+                               "--out", str(folder / f"log_{cell}")],
                               cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
     return folder

@@ -26,6 +26,7 @@ CASES = {
     "bit7_heavy_1lsb": (bit7_heavy(1.0), "bit 7 one LSB heavy on both arrays"),
     "bit7_heavy_past": (bit7_heavy(0.35), "bit 7 0.35 LSB heavy on both arrays, past the quarter-LSB trials"),
     "bit7_heavy_inside": (bit7_heavy(0.15), "bit 7 0.15 LSB heavy on both arrays, inside the quarter-LSB trials"),
+    "bit7_heavy_3lsb": (bit7_heavy(3.0), "bit 7 three LSB heavy on both arrays, past the residue bisection's 2 LSB bracket"),
     "below_range": (
         {("cxp", "vss"): 2000, ("cxn", "vss"): 2000},
         "2 pF more from each sensor pin to vss, which the model puts at -0.74 pF for 100 to 101 at tt",

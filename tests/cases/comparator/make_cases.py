@@ -19,6 +19,9 @@ MACHINE_LINES = ("** sch_path:", "** sym_path:")
 # Plant an offset just inside and just past each end of the search range of +/-40 mV
 PLANTED_OFFSETS_MV = {"plus39": 39, "plus41": 41, "minus39": -39, "minus41": -41}
 
+# Plant an offset two search steps past and inside each end of the row systematic_offset (1.25 mV)
+SYSTEMATIC_OFFSETS_MV = {"plus_past": 1.29, "plus_inside": 1.21, "minus_past": -1.29, "minus_inside": -1.21}
+
 # Slow one side of the latch behind the x and y buffers
 SLOW_LOAD = "100f"
 
@@ -147,7 +150,7 @@ def cases():
         "comparator whose outp pull-down is always on and pull-up never, so outp stays low",
         [("XMLPN1 outp yb vss vss ", "XMLPN1 outp vdd vss vss ", 1), ("XMLPP1 outp yb n1 vdd ", "XMLPP1 outp vdd n1 vdd ", 1)],
     )
-    for name, millivolts in PLANTED_OFFSETS_MV.items():
+    for name, millivolts in {**PLANTED_OFFSETS_MV, **SYSTEMATIC_OFFSETS_MV}.items():
         made[f"offset_{name}.spice"] = netlist(
             f"comparator with {millivolts} mV planted in series with the gates on inp",
             [(" p inp tail vss ", " p ginp tail vss ", 16), in_stage(f"Vplant inp ginp {millivolts}m\n")],

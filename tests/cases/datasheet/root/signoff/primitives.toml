@@ -1,0 +1,2 @@
+# Case primitives
+include = "signoff/primitives.limits.toml"

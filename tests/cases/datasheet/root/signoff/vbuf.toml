@@ -1,0 +1,2 @@
+# Case buffer
+include = "signoff/vbuf.limits.toml"

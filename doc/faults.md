@@ -1,0 +1,43 @@
+# Faults
+
+Each fault is a patch that `signoff` applies to a copy of the project, whose first lines say that it is a deliberate test bug. The entries stand in `signoff/primitives.toml`, `signoff/cdc.toml` and `signoff/views.toml`.
+
+| fault | planted by | caught by |
+|---|---|---|
+| a MiM-to-MiM spacing cut | `tests/faults/mim_spacing_cut.patch` cuts the array's row gap to 0.6 um | drc (capm.2a) |
+| a missing dummy ring | `tests/faults/missing_dummy_ring.patch` skips the ring sites in the array generator | the ring check, "missing dummy" |
+| a missing guard ring | `tests/faults/missing_guard_ring.patch` skips the ring in the pair generator | the ring check, "missing guard ring" |
+| missing transistor dummies | `tests/faults/missing_transistor_dummies.patch` generates the pair with no dummies, in layout and netlist alike | the ring check with `--matched`, "missing dummy" |
+| an input device at twice its width | `tests/faults/comparator_double_width.patch` gives the `inp` device 32 fingers against 16, in the schematic and the layout alike | `spec:systematic_offset`, at -13.25, -10.38 and -16.22 mV at tt, ss and ff. The entry that expects `spec:offset` is a listed miss |
+| one unit removed from the upper MSB group | `tests/faults/msb_unit_removed.patch` sets the upper groups of `layout/cdac.tcl` to 15, 8, 4, 2 and 1 units | `spec:bit_weights`, at 33.3 to 33.4 LSB, and `spec:dnl` |
+| one extra unit in Cs | `tests/faults/cs_extra_unit.patch` sets Cs of `layout/cdac.tcl` to 2 units | `spec:bit_weights`, at 30.8 to 31.5 LSB, and `spec:dnl` |
+| bit 7's drivers of both arrays at half size, the third review's random draw | `tests/faults/bit7_driver_half.patch` puts `ceral_driver2` in place of `ceral_driver4` in the core generator's driver list and in `xschem/cdc_core.sch` | not caught, the entry expects `spec:return_excursion` and is a listed miss |
+| a top-plate net opened in the layout | `tests/faults/topx_strap_open.patch` leaves out the met4 strap from the X array's top exit in the core generator | lvs |
+| bits 9 and 8 swapped in the Verilog model's sequencing | `tests/faults/model_bits_swapped.patch` makes `verilog/cdc.v` try bit 8 in the MSB's cycle and the MSB in bit 8's | `spec:model_code` of `signoff/views.toml`, at 230 codes (741 read as 511 at tt) |
+| one figure of the committed datasheet changed | `tests/faults/datasheet_figure_changed.patch` changes the core's area in `doc/datasheet.md` by 1 um2 | the rebuilt item of `signoff/views.toml` |
+
+`tests/test_faults.py` also applies the spacing cut to a copy and finds capm shapes closer than 0.84 um in the rebuilt array, and none in the clean one.
+
+Both array faults patch the group table that the layout and the netlist read alike, so each passes LVS. Each has a second entry in `signoff/cdc.toml` that expects `spec:dnl`, which the sar bench on the whole core fails (1.84 LSB of DNL at tt for the extra Cs unit, in `signoff sim` on a patched copy outside CI). The extra Cs unit makes the array one row taller, so the core stands its straps, comparator and rails on the array's top edge, read from its `top` label.
+
+The doubled input device passes LVS and moves the offset without mismatch to -13.25 mV at tt, which the row `systematic_offset` catches. The doubled device brings twice its drain capacitance to p along with twice the current, so p falls only a little faster than q. Its second entry expects `spec:offset`, the 3-sigma row over 40 samples, and stays a listed miss. Three runs of `signoff sim` on a patched copy, outside CI, put mean minus and plus 3 sigma inside the row's 25 mV.
+
+| run | corner | mean less 3 sigma (mV) | mean plus 3 sigma (mV) | sigma (mV) |
+|---|---|---|---|---|
+| 1, the row as it stands | tt | -15.86 | -10.49 | 0.90 |
+| 2, the same at ss and ff | ss | -12.97 | -7.61 | 0.89 |
+| 2 | ff | -18.83 | -13.46 | 0.90 |
+| 3, a second seed set (`--seed 7`) | tt | -15.73 | -11.06 | 0.78 |
+
+At ff the row would fail only with a sigma near 3 mV, over three times the drawn comparator's, so the design is not made weaker to catch it.
+
+The bit-7 drivers at half size come from the third review, which drew one of four candidate faults at random. LVS passes, because both views change, and every row passes. Bit 7's group still settles within nanoseconds behind half the driver, so the figure that it moves furthest toward its limit is the return excursion, which the fault's entry expects. The carry residue that `make carry-residue` gives on a patched copy is the second largest move. Both are from runs of this change on the extracted core, the excursion from `signoff run signoff/cdc.toml --only drc,lvs,pex,spec`.
+
+| figure | clean, tt / ss / ff | bit 7 at half size, tt / ss / ff | limit |
+|---|---|---|---|
+| settle.rail_excursion_v | 0.197 / 0.136 / 0.187 | 0.239 / 0.163 / 0.237 | at most 0.3 |
+| carry residue 127 to 128 (LSB) | -0.009 / +0.001 / -0.024 | -0.083 / -0.085 / -0.085 | the carry bench's trials at 0.25 |
+| settle.error_lsb, worst | 0.049 / 0.057 / 0.071 | 0.054 / 0.061 / 0.071 | at most 0.5 |
+| carry.wrong_decisions | 0 / 0 / 0 | 0 / 0 / 0 | at most 0 |
+
+The fault uses 41 and 44 percent of the excursion's margin at tt and ff, and about a third of the carry residue's. The carries that hold bit 7 move down by about 0.08 LSB. The likely cause is the one that `doc/core.md` gives for unit drivers, a smaller driver that recovers more slowly from the comparator's clock kick. No row is set to catch it, since a limit chosen for this fault is not a design limit.
