@@ -4,10 +4,10 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml
-CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core
+CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core vbuf
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
-SCHEMATICS = comparator_stage comparator cdc_core
+SCHEMATICS = comparator_stage comparator cdc_core vbuf
 GENERATED = cdac ceral_tgate_lvt ceral_tgate ceral_inverter ceral_driver2 ceral_driver4 ceral_driver8 ceral_driver16
 
 # Cells under the ring check, with --matched where rows need end dummies
@@ -27,7 +27,8 @@ RING_CHECKS = \
 	ceral_driver4: \
 	ceral_driver8: \
 	ceral_driver16: \
-	cdc_core:
+	cdc_core: \
+	vbuf:--matched
 
 .PHONY: all setup layouts schematics signoff test check-rings carry-residue vcm-load verilog-params datasheet clean
 

@@ -1,0 +1,119 @@
+# Ceral VCM buffer generator
+
+# Two-stage Miller op-amp
+#
+# The NMOS block holds the bias mirror's sink row, its tail row and the input
+# pair, and the PMOS block above it the load mirror and the second stage. Every
+# row is a matched strip with end dummies, described by the same unit rows as
+# ceral::diff_pair and ceral::mirror. The two bias strips share the gate net
+# ibias, so both reference units sit in parallel on the bias input. Nets of the
+# first stage's diode side run to the left channel and those of its output
+# side to the right, and the Miller capacitor stands right of the right
+# channel, its bottom plate on out and its top plate on y.
+
+namespace eval ceral {
+    variable buffer_sizes {
+        bias {nfet 1.5 1.0 1}
+        tail 1:2
+        sink 1:24
+        pair {nfet 4.0 2.0 8 2}
+        load {pfet 2.0 2.0 2:2 1}
+        stage {pfet 2.0 0.5 20 1}
+        miller 34.0
+    }
+    variable buffer_cap_gap 3.0
+}
+
+# Describe a mirror strip whose gates all sit on the reference net
+
+proc ceral::mirror_strip {device width length ratio dummies reference output tied tracks} {
+    return [ceral::unit_strip $device $width $length [ceral::mirror_units $ratio] \
+        [list R $reference O $output] [list R $reference O $reference] $dummies $tied $tracks $reference ""]
+}
+
+# Describe the NMOS and PMOS rows, bottom row first
+
+proc ceral::buffer_rows {} {
+    variable buffer_sizes
+    lassign [dict get $buffer_sizes bias] device width length dummies
+    set sink [ceral::mirror_strip $device $width $length [dict get $buffer_sizes sink] $dummies \
+        ibias out vss {ibias out vss}]
+    set tail [ceral::mirror_strip $device $width $length [dict get $buffer_sizes tail] $dummies \
+        ibias tail vss {ibias tail vss}]
+
+    lassign [dict get $buffer_sizes pair] device width length fingers dummies
+    set pair [ceral::unit_strip $device $width $length [ceral::pair_units $fingers ABBA] \
+        {A y B x} {A vin B fb} $dummies tail {y tail x} vin fb]
+
+    lassign [dict get $buffer_sizes load] device width length ratio dummies
+    set load [ceral::mirror_strip $device $width $length $ratio $dummies x y vdd {x y vdd}]
+
+    lassign [dict get $buffer_sizes stage] device width length units dummies
+    set stage [ceral::unit_strip $device $width $length [lrepeat $units A] \
+        {A out} {A y} $dummies vdd {out vdd} y ""]
+
+    return [list [list [list $sink] [list $tail] [list $pair]] [list [list $load] [list $stage]]]
+}
+
+# Draw the Miller capacitor at (x, y) and tie its plates to the columns
+
+proc ceral::buffer_miller {spans x y side} {
+    variable m3_around_capm
+    variable mimcc_inset
+    ceral::draw_mim $x $y $side
+
+    # Run the bottom plate to out in met3, low on the plate
+    lassign [dict get $spans "out right"] cx low high
+    set strap_y [expr {$low + 0.6}]
+    ceral::via_at via2 $cx $strap_y
+    ceral::rect m3 [expr {$cx - 0.21}] [expr {$strap_y - 0.21}] [expr {$x - $m3_around_capm + 0.5}] \
+        [expr {$strap_y + 0.21}]
+
+    # Run the top plate to y in met4, high on the plate
+    lassign [dict get $spans "y right"] cx low high
+    set climb_y [expr {$high - 1.0}]
+    ceral::climb $cx $climb_y
+    set m4_y [expr {$climb_y + 0.6}]
+    ceral::rect m4 [expr {$cx - 0.21}] [expr {$m4_y - 0.3}] [expr {$x + $mimcc_inset + 0.5}] [expr {$m4_y + 0.3}]
+    return [list $strap_y $m4_y]
+}
+
+proc ceral::vbuf {name outdir} {
+    variable buffer_sizes
+    variable buffer_cap_gap
+    variable channel_margin
+    ceral::check_cell_name $name
+    ceral::new_cell $name
+
+    # Stack the NMOS and PMOS blocks and route their lines
+    lassign [ceral::buffer_rows] nmos pmos
+    lassign [ceral::stack_blocks [list $nmos p vss $pmos n vdd]] lines edge
+    set columns {
+        vss {both 0} vdd {both 1}
+        ibias {left 2} tail {left 3} vin {left 4} x {left 5}
+        out {right 2} y {right 3} fb {right 4}
+    }
+    set column_edge [expr {$edge + $channel_margin}]
+    set spans [ceral::route_channels $lines $columns $column_edge]
+
+    # Place the Miller capacitor right of the channel, level with the bottom ring
+    set side [dict get $buffer_sizes miller]
+    set cap_x [ceral::snap_up [expr {[ceral::column_x $column_edge 5 right] + $buffer_cap_gap}]]
+    lassign [dict get $spans "out right"] _ out_low _
+    set cap_y [ceral::snap_up [expr {$out_low - 0.2}]]
+    lassign [ceral::buffer_miller $spans $cap_x $cap_y $side] bottom_y top_y
+    if {$bottom_y < $cap_y + 0.5 || $top_y > $cap_y + $side - 0.5} {
+        ceral::fail "the Miller capacitor's straps miss its plates"
+    }
+
+    # Label the ports in the subcircuit's order
+    set index 1
+    foreach {net side} {vdd left vss left ibias left vin left fb right out right} {
+        ceral::column_label $spans $net $side $index
+        incr index
+    }
+    foreach {net side} {tail left x left y right} {
+        ceral::column_label $spans $net $side
+    }
+    ceral::write_gds $name $outdir
+}

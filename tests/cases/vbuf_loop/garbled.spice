@@ -1,0 +1,10 @@
+* Stand-in buffer garbled, a two-pole loop, written by make_cases.py
+.subckt vbuf vdd vss ibias vin fb out
+Vbias ibias vss 0.5
+G1 vss a vin fb 0.001
+R1 a vss 100000
+C1 a vss 1.59155e-07
+G2 vss out a 0.001
+R2 out vss 10000
+C2 out vss 2.09414e-09
+.ends vbuf

@@ -23,8 +23,9 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_driver2, 4, 8, 16 | `ceral::inverter` | `layout/inverter.tcl` | the drivers of the upper groups of 2, 4, 8 and 16 units, two nfet_01v8 and four pfet_01v8 fingers of g/2 um (L 0.15 and 0.25 um) |
 | cdc_core | `ceral::cdc_core` | `layout/cdc_core.tcl` | the converter core laid out whole from the cells above and `xschem/cdc_core.sch` |
 | cdac | `ceral::split_array` | `layout/cdac.tcl` | the converter's split array, upper and lower halves of 16, 8, 4, 2 and 1 units and Cs of one unit, common-centroid, inside a ring of dummy units |
+| vbuf | `ceral::vbuf` | `layout/vbuf.tcl` | the VCM buffer, a two-stage Miller op-amp with an NMOS pair, a PMOS load mirror and second stage, an NMOS bias mirror from `ibias` and a 2.3 pF Miller capacitor, from `xschem/vbuf.sch` |
 
-The ports of each cell are in `doc/primitives.md` and `doc/core.md`.
+The ports of each cell are in `doc/primitives.md`, `doc/core.md` and `doc/vbuf.md`.
 
 ## Setting up
 
@@ -63,6 +64,8 @@ The datasheet `doc/datasheet.md` holds every row with its limit and its figure a
 | area | at most 80000 um2 | 73426 um2 | |
 | carry | at most 0 decisions | 0 | every corner |
 | settling | at most 0.5 LSB | 0.07059 LSB | ff |
+| buffer offset (own row), 3 sigma of 40 samples | -10 to 10 mV | -3.372 to 5.123 mV | tt |
+| buffer phase_margin_min (own row) | at least 45 deg | 61.01 deg | ff |
 
 The design notes of each block are in `doc/`.
 
@@ -74,7 +77,7 @@ The design notes of each block are in `doc/`.
 | `doc/core.md` | the core, its views (LEF, symbol, test bench) and its benches |
 | `doc/sar.md` | the sar bench and the converter study |
 | `doc/verilog.md` | the behavioural Verilog model and the views configuration |
-| `doc/vbuf.md` | the load on `vcm` and the hand sizing of the buffer, which is not drawn yet |
+| `doc/vbuf.md` | the VCM buffer, its load on `vcm`, its hand sizing, its dc bench, crossings and second routes |
 | `doc/faults.md` | the planted faults and the listed misses |
 | `doc/hand_analysis.md`, `doc/design_review.rst` | the hand analysis and the review of the plan |
 
@@ -84,7 +87,7 @@ The design notes of each block are in `doc/`.
 |---|---|---|
 | `signoff/primitives.toml` | primitives of release 0.1 | the nine cells, the array and unit benches, the characterisation benches, four faults |
 | `signoff/cdc.toml` | converter core of release 0.2 | comparator and its input stage, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
-| `signoff/vbuf.toml` | VCM buffer of release 0.3 | the two-stage Miller op-amp, its dc, loop and kick benches, its own rows and the Miller-capacitor fault, all open in `signoff/pending` until the buffer is drawn |
+| `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, and the kick bench with its rows, open in `signoff/pending` until it is written |
 | `signoff/views.toml` | hand-over views of release 0.3 | `cdc_core` again in drc, lvs, pex and lef, the row `model_code`, the Verilog model against the extracted core, and the datasheet held equal to the one just written. `make` runs it last |
 
 The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.3 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason.
@@ -126,6 +129,8 @@ Before the tests ran in parallel, `make test` took 891 s of a 32.8-minute run on
 | `tests/test_tb_cdc_core.py` | the netlisted test bench at tt at 0.7 and 5.3 pF against `benches/convert.sp` on the same core, and a bench without its array or without its printed code, each of which must fail |
 | `tests/test_verilog.py` | the model's codes at nine sensor values at tt, ss and ff against `analysis/cdc_model.py` with the same weights, from the records of one named run in `tests/cases/verilog/`, the sequencing's timing read from a VCD, each misuse just past its limit and none just inside or on a clean conversion, the parameter generator's refusals, a missing parameter or header, a garbled sensor line, and Verilator's lint |
 | `tests/test_datasheet.py` | the datasheet generator on the small tree of `tests/cases/datasheet/` (the expected lines, the same datasheet twice, the figure of merit at each corner against a hand calculation from the current, supply and ENOB), and a missing table, a missing row, a garbled value, an unknown corner, a missing picture, crossing record or version and a short linearity table, each of which must fail |
+| `tests/test_vbuf.py` | the buffer's dc bench on stand-ins 5 mV above and below their input (its sense and scale), a garbled, a wrong and a missing netlist, each of which must fail, the symbol against the schematic's ports, the supply against the bias times the mirror ratios, and the offset's sigma over 40 samples against Pelgrom's law from the release 0.1 pair and PMOS mirror |
+| `tests/test_vbuf_loop.py` | the loop bench on planted two-pole loops of 45.69 and 44.75 degrees from `tests/cases/vbuf_loop/`, a loop that never reaches 0 dB, a garbled and a missing stand-in, each of which must fail, and on the schematics the gain against an open-loop sweep, the margin against a step's overshoot and the unity-gain frequency against gm1/(2 pi Cc) |
 | `tests/test_vcm_load.py` | the load variant of the power bench: its copy of the power bench's circuit, the capacitance with s1 closed on the schematic at tt against both arrays by hand, and the generator's refusals and a missing netlist |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, the older MIM figure against the default by about their ratio, a negative `mid` coupling, the codes, transitions and spectrum kept for the datasheet against a second reading of the codes, and a missing folder for them, and bad inputs |

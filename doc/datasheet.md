@@ -104,12 +104,12 @@ The core's bounding box is 73426 um2. The picture is rendered by `doc/layout_pic
 | row | what it holds | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
 | kick_settling | reference error at the end of sampling under the DAC switching kick | -0.5 to 0.5 | not measured: the kick bench is not written yet (release 0.3) | | | LSB |
-| loop_gain | DC loop gain measured by a loop probe | at least 60 | not measured: the loop bench is not written yet (release 0.3) | | | dB |
-| phase_margin | phase margin measured by a loop probe | at least 60 | not measured: the loop bench is not written yet (release 0.3) | | | deg |
-| offset | follower offset, out less vin at 0.9 V, mean plus and minus three sigma over 40 mismatch samples | -10 to 10 | not measured: the dc bench and the buffer are not drawn yet (release 0.3); doc/vbuf.md holds the load and the hand sizing | | | mV |
-| supply | current of the buffer and its bias, recorded until the kick bench measures the core and buffer together | recorded | not measured: the dc bench is not written yet (release 0.3) | | | uA |
-| phase_margin_min | phase margin of the loop with the core as its load, the worse of s1 high and low | at least 45 | not measured: the loop bench and the buffer are not drawn yet (release 0.3) | | | deg |
-| front_supply | mean current of core, buffer and bias over the kick bench's second period, the analog core's limit with its buffer | at most 3 | not measured: the kick bench and the buffer are not drawn yet (release 0.3) | | | uA |
+| loop_gain | DC loop gain measured by a loop probe | at least 60 | 77.14 | 76.79 | 74.74 | dB |
+| phase_margin | phase margin measured by a loop probe | at least 60 | 61.58 | 62.21 | 61.01 | deg |
+| offset | follower offset, out less vin at 0.9 V, mean plus and minus three sigma over 40 mismatch samples | -10 to 10 | -3.372 to 5.123 |  |  | mV |
+| supply | current of the buffer and its bias, recorded until the kick bench measures the core and buffer together | recorded | 1.507 | 1.495 | 1.519 | uA |
+| phase_margin_min | phase margin of the loop with the core as its load, the worse of s1 high and low | at least 45 | 61.58 | 62.21 | 61.01 | deg |
+| front_supply | mean current of core, buffer and bias over the kick bench's second period, the analog core's limit with its buffer | at most 3 | not measured: the kick bench is not written yet (release 0.3) | | | uA |
 
 ## Crossings
 
@@ -189,6 +189,30 @@ Each block's shortest bench was run once outside CI at the four crossings of the
 | sar | dnl_old_mismatch_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.894 | release 0.2 repairs, signoff sim with the crossings as corners |
 | sar | dnl_old_mismatch_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.866 | release 0.2 repairs, signoff sim with the crossings as corners |
 | sar | dnl_old_mismatch_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.859 | release 0.2 repairs, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean minus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | -3.62 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean plus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | 5.64 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 1.507 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean minus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -3.49 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean plus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 5.76 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 1.519 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean minus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | -3.4 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean plus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | 4.84 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 1.495 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean minus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | -3.56 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | offset_mv mean plus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | 5.69 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf dc | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 1.519 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | slow and hot (ss, 1.62 V, 85 C, high R and C) | 76.7 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | unity_khz | slow and hot (ss, 1.62 V, 85 C, high R and C) | 60.8 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | phase_margin_deg | slow and hot (ss, 1.62 V, 85 C, high R and C) | 64.3 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 73.6 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | unity_khz | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 76.2 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | phase_margin_deg | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 61.7 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | slow with low R and C (ss, 1.62 V, -40 C) | 76.8 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | unity_khz | slow with low R and C (ss, 1.62 V, -40 C) | 104.1 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | phase_margin_deg | slow with low R and C (ss, 1.62 V, -40 C) | 61.1 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | fast with high R and C (ff, 1.98 V, 85 C) | 74.7 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | unity_khz | fast with high R and C (ff, 1.98 V, 85 C) | 61 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | phase_margin_deg | fast with high R and C (ff, 1.98 V, 85 C) | 61.9 | release 0.3 buffer, signoff sim with the crossings as corners |
 
 ## Open items and listed misses
 
@@ -206,17 +230,8 @@ These rows of `signoff/pending` stand, so no release is signed off while they do
 
 ### Release 0.3, hand-over views and the buffer
 
-- `vbuf:drc:vbuf`: not drawn yet (release 0.3): two-stage Miller op-amp
-- `vbuf:lvs:vbuf`: not drawn yet (release 0.3)
-- `vbuf:pex:vbuf`: not drawn yet (release 0.3)
-- `vbuf:spec:offset`: the dc bench and the buffer are not drawn yet (release 0.3); doc/vbuf.md holds the load and the hand sizing
-- `vbuf:spec:phase_margin_min`: the loop bench and the buffer are not drawn yet (release 0.3)
-- `vbuf:spec:front_supply`: the kick bench and the buffer are not drawn yet (release 0.3)
+- `vbuf:spec:front_supply`: the kick bench is not written yet (release 0.3)
 - `vbuf:goals:spec.kick_settling`: the kick bench is not written yet (release 0.3)
-- `vbuf:goals:spec.loop_gain`: the loop bench is not written yet (release 0.3)
-- `vbuf:goals:spec.phase_margin`: the loop bench is not written yet (release 0.3)
-- `vbuf:goals:spec.supply`: the dc bench is not written yet (release 0.3)
-- `vbuf:faults:miller_cap_removed`: the buffer and its Miller capacitor are not drawn yet (release 0.3), so the patch does not exist
 
 ## Plots
 

@@ -1,6 +1,104 @@
 # VCM buffer
 
-The buffer `vbuf` will drive `vcm` in place of the ideal source of today's benches, from a 0.9 V reference at its input `vin` that draws no current. VREF stays on `vdd`, because a Miller op-amp within the 3 uA budget can't return the 4 pF times VREF that a bit cycle draws within the 0.5 us before a decision. This note holds the load that `vcm` must supply and the hand sizing. The buffer is not drawn yet, and `signoff/pending` lists its cell, benches and rows.
+The buffer `vbuf` drives `vcm` in place of the ideal source of today's benches, from a 0.9 V reference at its input `vin` that draws no current. VREF stays on `vdd`, because a Miller op-amp within the 3 uA budget can't return the 4 pF times VREF that a bit cycle draws within the 0.5 us before a decision. It is a two-stage Miller op-amp that you use as a unity-gain follower, with `fb` tied to `out` outside the cell so that a loop probe can break the loop there.
+
+## Ports
+
+| port | direction | what it is |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V, the n-well ring and the second stage's source |
+| vss | ground | the p-tap ring and the bias mirror's sources |
+| ibias | input | 100 nA into the diode-connected bias reference, from the chip's bias generator |
+| vin | input | non-inverting input, the 0.9 V reference |
+| fb | input | inverting input, tied to `out` |
+| out | output | `vcm` of the core |
+
+All ports are met2 columns at the cell's left and right edges, labelled in the order above.
+
+## The drawn buffer
+
+`ceral::vbuf` (in `layout/ceral/buffer.tcl`, built by `make` from `layout/vbuf.tcl`) draws every row as a matched strip with end dummies, from the same unit rows that `ceral::diff_pair` and `ceral::mirror` build, as the comparator does. The NMOS rows share one p-tap ring and the PMOS rows one n-well ring, their lines run to met2 columns in a channel on each side, and the Miller capacitor stands right of the right channel. `xschem/vbuf.sch` is the LVS reference and `xschem/vbuf.sym` its symbol.
+
+| device | fingers | W / L (um) | row |
+|---|---|---|---|
+| bias reference, nfet, diode on `ibias` | 4 | 1.5 / 1 | one unit in each bias strip, in the middle |
+| tail, nfet | 4 | 1.5 / 1 | mirror strip 1:2 |
+| second-stage sink, nfet | 48 | 1.5 / 1 | mirror strip 1:24 |
+| input pair, nfet | 8 a side | 4 / 2 | ABBA, 2 dummies at each end, `vin` on the output side `y` |
+| load mirror, pfet | 4 a side | 2 / 2 | mirror strip 2:2, diode on `x` |
+| second stage, pfet | 40 | 2 / 0.5 | one strip, gate on `y` |
+| Miller capacitor | one cap_mim_m3_1 of 34 by 34 um | | top plate on `y`, bottom plate on `out` |
+
+The two bias strips both hold a reference unit on `ibias`, so the 100 nA splits between 4 reference fingers, the tail takes 100 nA and the sink 1.2 uA. The Miller capacitor is one plate and not an array, so it needs no dummy ring, and its bottom plate, whose parasitic to the substrate is the larger, sits on the low-impedance `out`. The cell is 4342.5 um2 (`signoff run signoff/vbuf.toml`).
+
+### Sizing against the plan
+
+The hand sizing below gives Cc = 2 pF and 1.1 uA in the second stage. An AC run of the schematic during sizing, with an ideal 18.5 pF load and the loop broken by a large inductor, gave 51 degrees at tt, because the second stage's pfet at 29 nA a finger runs at a g_m/I of 17 per V and not 25. The drawn buffer takes a larger Cc (2.3 pF at tt), 1.2 uA in the second stage and a load mirror of L = 2 um, which gave 60 to 62 degrees in the same run at tt, ss and ff. The loop bench below measures the margin on the extracted buffer with the extracted core as its load.
+
+## DC figures
+
+`benches/vbuf_dc.sp` runs the buffer as a follower at `vin` = 0.9 V, fed with 100 nA into `ibias` from `vdd`, and prints `offset_mv` (`out` less `vin`) and `supply_ua` (the whole current from `vdd`, with the bias). `signoff run signoff/vbuf.toml` runs the 40 mismatch samples at tt, and `signoff sim signoff/vbuf.toml dc --corner tt,ss,ff` runs them at each corner. Figures on the extracted buffer:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| offset_mv, without mismatch | 0.61 | 0.46 | 0.78 | |
+| offset_mv, mean minus and plus 3 sigma of 40 samples | -3.37 to 5.12 | -3.40 to 4.84 (signoff sim) | -3.56 to 5.69 (signoff sim) | within 10 |
+| supply_ua | 1.507 | 1.495 | 1.519 | recorded |
+
+With the core's 0.98 uA at ff, the core and buffer draw about 2.5 uA against the 3 uA of `front_supply`, which the kick bench measures.
+
+### Second routes
+
+`tests/test_vbuf.py` checks both figures another way, on the schematic at tt:
+
+| figure | second route | route | dc bench |
+|---|---|---|---|
+| supply_ua | 100 nA times (1 + (4 + 48) / 4) | 1.400 | 1.507 |
+| offset sigma (mV) | Pelgrom's law from the release 0.1 pair and PMOS mirror, each measured with 20 samples in the test, scaled to the buffer's gate areas, the load's part referred to the input by gm_load/gm_pair from the operating point | 1.378 | 1.449 |
+
+The mirror bench gives a current ratio, so the test turns its sigma into a threshold sigma by the reference's g_m/I at 10 uA. The bound is 15 percent for the supply and 35 percent for the sigma, each tight enough to catch a factor of 2.
+
+## Loop gain and phase margin
+
+`benches/vbuf_loop.sp` breaks the loop between `out` and `fb` with Tian's probe: a series source `Vprobe` that sets v(fb) less v(node), a shunt source `Iprobe` into the node, and a zero source `Vsense` that carries the current from the node into the output side. One AC run injects the voltage and a second the current. The control script forms the voltage loop gain Tv = -v(node)/v(fb) and the current loop gain Ti = i(node to out)/i(node to fb), and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2). The bench holds two copies, each buffer with an extracted core on its output at rest, one with s1 high (the top plates on `vcm`, about 16 to 19 pF) and one with s1 low (0.08 pF). It prints `gain_db` at 0.1 Hz, `unity_khz` and `phase_margin_deg`, each the worse of the two, and the margin of each load.
+
+The bench gives every node 1 TOhm to ground (`.option rshunt`), because the core's mid nodes reach capacitors only. Without it, ngspice fell back to a transient operating point that had not settled at ss and ff, 1.3 uA flowed through the probe, and the loop gain bent by 16 dB.
+
+Figures from `signoff run signoff/vbuf.toml` on the extracted buffer and core:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| gain_db | 77.1 | 76.8 | 74.7 | at least 60, stretch |
+| unity_khz | 78.1 | 83.3 | 76.3 | |
+| phase_margin_deg, s1 high | 61.6 | 62.2 | 61.0 | at least 60, stretch, and 45, own |
+| phase_margin_deg, s1 low | 81.3 | 81.4 | 81.5 | |
+
+The gain at ff is lowest with s1 high, where the core's off devices load `out` with about 100 nS. The fault `miller_cap_removed` (`tests/faults/vbuf_miller_cap_removed.patch`, the capacitor taken out of the layout generator and the schematic) drives the margin to -40.2 to -35.4 degrees, and `phase_margin_min` catches it.
+
+### Second routes
+
+`tests/test_vbuf_loop.py` runs the bench on the schematics at tt and checks each figure another way.
+
+| figure | second route | route | probe | bound |
+|---|---|---|---|---|
+| gain_db | open-loop DC sweep of `fb` by 1 uV each side of the closed-loop point, with the core on `out` | 77.14 | 77.14 | 1 dB |
+| phase margin, s1 high (deg) | overshoot of a 1 mV input step, 5.28 percent, through the second-order relation between damping and margin | 64.3 | 62.8 | 7.5 degrees |
+| unity_khz | gm1/(2 pi Cc), with gm1 = 1.331 uS from the operating point and Cc = 2.332 pF from the kit's formula | 90.8 | 82.2 | 30 percent |
+
+The test also runs the bench on planted two-pole loops in `tests/cases/vbuf_loop/`, whose margins of 45.69 and 44.75 degrees it computes exactly. The bench gives 45.70 and 44.76 degrees. A loop whose gain never reaches 0 dB, a garbled stand-in and a missing one each stop the bench with an error.
+
+## Corner crossings
+
+The dc and loop benches were run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. R and C move no DC figure, so for the dc bench the crossings with low or high R and C repeat ss and ff. The margin is least at ss with low R and C, where the unity-gain frequency is highest.
+
+| crossing | offset_mv, mean minus and plus 3 sigma of 40 samples | supply_ua | gain_db | unity_khz | phase_margin_deg |
+|---|---|---|---|---|---|
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | -3.62 to 5.64 | 1.507 | 76.7 | 60.8 | 64.3 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -3.49 to 5.76 | 1.519 | 73.6 | 76.2 | 61.7 |
+| slow with low R and C (ss, 1.62 V, -40 C) | -3.40 to 4.84 | 1.495 | 76.8 | 104.1 | 61.1 |
+| fast with high R and C (ff, 1.98 V, 85 C) | -3.56 to 5.69 | 1.519 | 74.7 | 61.0 | 61.9 |
+
+No crossing missed a row.
 
 ## The load
 
@@ -19,7 +117,7 @@ These are from `make vcm-load` on the extracted core of this change. The peaks a
 
 ## Hand sizing
 
-The buffer is a two-stage Miller op-amp in unity-gain feedback: an NMOS input pair, a PMOS mirror load, a PMOS common-source second stage, an NMOS bias mirror from `ibias` (100 nA) and a Miller capacitor Cc. With the load C_L of up to 18.5 pF, the unity-gain frequency is gm1/Cc, the second pole gm2/C_L and the right-half-plane zero gm2/Cc. For 60 degrees of phase margin the second pole must sit at tan(60) = 1.73 times the unity-gain frequency, and the zero takes about 3 degrees more.
+The plan's two-stage Miller op-amp in unity-gain feedback has an NMOS input pair, a PMOS mirror load, a PMOS common-source second stage, an NMOS bias mirror from `ibias` (100 nA) and a Miller capacitor Cc. With the load C_L of up to 18.5 pF, the unity-gain frequency is gm1/Cc, the second pole gm2/C_L and the right-half-plane zero gm2/Cc. For 60 degrees of phase margin the second pole must sit at tan(60) = 1.73 times the unity-gain frequency, and the zero takes about 3 degrees more.
 
 | quantity | value | from |
 |---|---|---|
