@@ -306,7 +306,7 @@ set corner_text [lmap block [dict get $corner_table cdc] {
 lappend out "| corners signed off | [join $corner_text {, }] |"
 lappend out "| sensor Cx between cxp and cxn | 0 to 6 pF |" "| stray from each sensor pin to vss | at most 1 pF |"
 lappend out "| vref | on vdd, decoupled by at least 10 nF to vss near the pins, which holds the 7.2 pC of an MSB step (4 pF at 1.8 V) to under 1 mV |"
-lappend out "| vcm | 0.9 V from a source that sinks the reset switches' leakage |" ""
+lappend out "| vcm | 0.9 V from \`vbuf\`, a follower of a 0.9 V reference with 100 nA into \`ibias\`, or from a source that sinks the reset switches' leakage |" ""
 
 lappend out "## Timing of one conversion at 10 kS/s" "" "| phase | duration | note |" "|---|---|---|"
 lappend out "| sampling | 5 us | s1 high, the MSB cleared first and the other bits 1 us later |"
@@ -380,6 +380,7 @@ lappend out "## Area" "" "The core's bounding box is [cell $area area] um2. The 
 
 # Give the buffer's section
 lappend out "## VCM buffer" ""
+lappend out "The buffer \`vbuf\` drives \`vcm\` as a unity-gain follower, with \`fb\` tied to \`out\`. The kick bench runs it on the extracted core, and its row front_supply counts the core's current too. Its design note is \`doc/vbuf.md\`." ""
 lappend out {*}[row_table vbuf {binding own stretch}] ""
 
 # Give the crossings that were run

@@ -7,7 +7,7 @@ V {}
 S {}
 F {}
 E {}
-T {VCM buffer: NMOS pair, PMOS mirror load, PMOS second stage, Miller capacitor, bias mirror from ibias; dummies are in the layout only} -40 -760 0 0 0.4 0.4 {}
+T {VCM buffer: NMOS pair, PMOS mirror load, PMOS second stage, Miller capacitor with its nulling resistor, bias mirror from ibias; dummies are in the layout only} -40 -760 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 -700 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -670 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -640 0 0 {name=p3 lab=ibias}
@@ -196,9 +196,32 @@ N 720 -470 760 -470 {lab=out}
 C {devices/lab_pin.sym} 760 -470 0 1 {name=l31 lab=out}
 N 680 -500 640 -500 {lab=y}
 C {devices/lab_pin.sym} 640 -500 0 0 {name=l32 lab=y}
-T {Miller capacitor, top plate on y} 660 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=CC model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
-N 700 -330 740 -330 {lab=y}
-C {devices/lab_pin.sym} 740 -330 0 1 {name=l33 lab=y}
+T {Miller capacitor, top plate on yz} 660 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+N 700 -330 740 -330 {lab=yz}
+C {devices/lab_pin.sym} 740 -330 0 1 {name=l33 lab=yz}
 N 700 -270 740 -270 {lab=out}
 C {devices/lab_pin.sym} 740 -270 0 1 {name=l34 lab=out}
+T {nulling resistor, two p+ poly segments of 0.35 by 34 um} 880 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 940 -300 0 0 {name=RZ1
+L=34
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+N 940 -330 980 -330 {lab=y}
+C {devices/lab_pin.sym} 980 -330 0 1 {name=l35 lab=y}
+N 940 -270 980 -270 {lab=mid}
+C {devices/lab_pin.sym} 980 -270 0 1 {name=l36 lab=mid}
+N 920 -300 880 -300 {lab=vss}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -300 0 0 {name=RZ2
+L=34
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+N 1100 -330 1140 -330 {lab=mid}
+C {devices/lab_pin.sym} 1140 -330 0 1 {name=l38 lab=mid}
+N 1100 -270 1140 -270 {lab=yz}
+C {devices/lab_pin.sym} 1140 -270 0 1 {name=l39 lab=yz}
+N 1080 -300 1040 -300 {lab=vss}
+C {devices/lab_pin.sym} 1040 -300 0 0 {name=l40 lab=vss}

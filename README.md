@@ -23,7 +23,7 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_driver2, 4, 8, 16 | `ceral::inverter` | `layout/inverter.tcl` | the drivers of the upper groups of 2, 4, 8 and 16 units, two nfet_01v8 and four pfet_01v8 fingers of g/2 um (L 0.15 and 0.25 um) |
 | cdc_core | `ceral::cdc_core` | `layout/cdc_core.tcl` | the converter core laid out whole from the cells above and `xschem/cdc_core.sch` |
 | cdac | `ceral::split_array` | `layout/cdac.tcl` | the converter's split array, upper and lower halves of 16, 8, 4, 2 and 1 units and Cs of one unit, common-centroid, inside a ring of dummy units |
-| vbuf | `ceral::vbuf` | `layout/vbuf.tcl` | the VCM buffer, a two-stage Miller op-amp with an NMOS pair, a PMOS load mirror and second stage, an NMOS bias mirror from `ibias` and a 2.3 pF Miller capacitor, from `xschem/vbuf.sch` |
+| vbuf | `ceral::vbuf` | `layout/vbuf.tcl` | the VCM buffer, a two-stage Miller op-amp with an NMOS pair, a PMOS load mirror and second stage, an NMOS bias mirror from `ibias`, a 1.17 pF Miller capacitor and a p+ poly nulling resistor of about 500 kOhm, from `xschem/vbuf.sch` |
 
 The ports of each cell are in `doc/primitives.md`, `doc/core.md` and `doc/vbuf.md`.
 
@@ -64,8 +64,9 @@ The datasheet `doc/datasheet.md` holds every row with its limit and its figure a
 | area | at most 80000 um2 | 73426 um2 | |
 | carry | at most 0 decisions | 0 | every corner |
 | settling | at most 0.5 LSB | 0.07059 LSB | ff |
-| buffer offset (own row), 3 sigma of 40 samples | -10 to 10 mV | -3.372 to 5.123 mV | tt |
-| buffer phase_margin_min (own row) | at least 45 deg | 61.01 deg | ff |
+| buffer offset (own row), 3 sigma of 40 samples | -10 to 10 mV | -3.798 to 5.43 mV | tt |
+| buffer phase_margin_min (own row) | at least 45 deg | 62.95 deg | ff |
+| front_supply, core, buffer and bias (own row) | at most 3 uA | 2.55 uA | ff |
 
 The design notes of each block are in `doc/`.
 
@@ -77,7 +78,7 @@ The design notes of each block are in `doc/`.
 | `doc/core.md` | the core, its views (LEF, symbol, test bench) and its benches |
 | `doc/sar.md` | the sar bench and the converter study |
 | `doc/verilog.md` | the behavioural Verilog model and the views configuration |
-| `doc/vbuf.md` | the VCM buffer, its load on `vcm`, its hand sizing, its dc bench, crossings and second routes |
+| `doc/vbuf.md` | the VCM buffer, its sizing, its dc, loop and kick benches on the core, their second routes and crossings, and its load on `vcm` |
 | `doc/faults.md` | the planted faults and the listed misses |
 | `doc/hand_analysis.md`, `doc/design_review.rst` | the hand analysis and the review of the plan |
 
@@ -87,7 +88,7 @@ The design notes of each block are in `doc/`.
 |---|---|---|
 | `signoff/primitives.toml` | primitives of release 0.1 | the nine cells, the array and unit benches, the characterisation benches, four faults |
 | `signoff/cdc.toml` | converter core of release 0.2 | comparator and its input stage, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
-| `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, and the kick bench with its rows, open in `signoff/pending` until it is written |
+| `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, and the kick bench with `kick_settling` and `front_supply` |
 | `signoff/views.toml` | hand-over views of release 0.3 | `cdc_core` again in drc, lvs, pex and lef, the row `model_code`, the Verilog model against the extracted core, and the datasheet held equal to the one just written. `make` runs it last |
 
 The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.3 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason.
@@ -131,6 +132,7 @@ Before the tests ran in parallel, `make test` took 891 s of a 32.8-minute run on
 | `tests/test_datasheet.py` | the datasheet generator on the small tree of `tests/cases/datasheet/` (the expected lines, the same datasheet twice, the figure of merit at each corner against a hand calculation from the current, supply and ENOB), and a missing table, a missing row, a garbled value, an unknown corner, a missing picture, crossing record or version and a short linearity table, each of which must fail |
 | `tests/test_vbuf.py` | the buffer's dc bench on stand-ins 5 mV above and below their input (its sense and scale), a garbled, a wrong and a missing netlist, each of which must fail, the symbol against the schematic's ports, the supply against the bias times the mirror ratios, and the offset's sigma over 40 samples against Pelgrom's law from the release 0.1 pair and PMOS mirror |
 | `tests/test_vbuf_loop.py` | the loop bench on planted two-pole loops of 45.69 and 44.75 degrees from `tests/cases/vbuf_loop/`, a loop that never reaches 0 dB, a garbled and a missing stand-in, each of which must fail, and on the schematics the gain against an open-loop sweep, the margin against a step's overshoot and the unity-gain frequency against gm1/(2 pi Cc) |
+| `tests/test_vbuf_kick.py` | the kick bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (against the hand LSB and the sum of the currents), a core that keeps or drops every trial (1023 and 0), a garbled and a missing stand-in, each of which must fail, and the code through the buffer against the conversion bench with the ideal source at 6 and 3 pF |
 | `tests/test_vcm_load.py` | the load variant of the power bench: its copy of the power bench's circuit, the capacitance with s1 closed on the schematic at tt against both arrays by hand, and the generator's refusals and a missing netlist |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, the older MIM figure against the default by about their ratio, a negative `mid` coupling, the codes, transitions and spectrum kept for the datasheet against a second reading of the codes, and a missing folder for them, and bad inputs |

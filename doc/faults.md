@@ -12,7 +12,7 @@ Each fault is a patch that `signoff` applies to a copy of the project, whose fir
 | one unit removed from the upper MSB group | `tests/faults/msb_unit_removed.patch` sets the upper groups of `layout/cdac.tcl` to 15, 8, 4, 2 and 1 units | `spec:bit_weights`, at 33.3 to 33.4 LSB, and `spec:dnl` |
 | one extra unit in Cs | `tests/faults/cs_extra_unit.patch` sets Cs of `layout/cdac.tcl` to 2 units | `spec:bit_weights`, at 30.8 to 31.5 LSB, and `spec:dnl` |
 | bit 7's drivers of both arrays at half size, the third review's random draw | `tests/faults/bit7_driver_half.patch` puts `ceral_driver2` in place of `ceral_driver4` in the core generator's driver list and in `xschem/cdc_core.sch` | not caught, the entry expects `spec:return_excursion` and is a listed miss |
-| the buffer's Miller capacitor removed | `tests/faults/vbuf_miller_cap_removed.patch` takes the capacitor out of `ceral::vbuf` and out of `xschem/vbuf.sch` | `spec:phase_margin_min` of `signoff/vbuf.toml`, at -40.2 to -35.4 degrees |
+| the buffer's Miller capacitor removed | `tests/faults/vbuf_miller_cap_removed.patch` takes the capacitor out of `ceral::vbuf` and out of `xschem/vbuf.sch`, and leaves the nulling resistor open at `yz` | `spec:phase_margin_min` of `signoff/vbuf.toml`, at -39.1 to -34.3 degrees |
 | a top-plate net opened in the layout | `tests/faults/topx_strap_open.patch` leaves out the met4 strap from the X array's top exit in the core generator | lvs |
 | bits 9 and 8 swapped in the Verilog model's sequencing | `tests/faults/model_bits_swapped.patch` makes `verilog/cdc.v` try bit 8 in the MSB's cycle and the MSB in bit 8's | `spec:model_code` of `signoff/views.toml`, at 230 codes (741 read as 511 at tt) |
 | one figure of the committed datasheet changed | `tests/faults/datasheet_figure_changed.patch` changes the core's area in `doc/datasheet.md` by 1 um2 | the rebuilt item of `signoff/views.toml` |

@@ -1,13 +1,13 @@
 # VCM buffer
 
-The buffer `vbuf` drives `vcm` in place of the ideal source of today's benches, from a 0.9 V reference at its input `vin` that draws no current. VREF stays on `vdd`, because a Miller op-amp within the 3 uA budget can't return the 4 pF times VREF that a bit cycle draws within the 0.5 us before a decision. It is a two-stage Miller op-amp that you use as a unity-gain follower, with `fb` tied to `out` outside the cell so that a loop probe can break the loop there.
+The buffer `vbuf` drives `vcm` of the core from a 0.9 V reference at its input `vin` that draws no current. VREF stays on `vdd`, because a Miller op-amp within the 3 uA budget can't return the 4 pF times VREF that a bit cycle draws within the 0.5 us before a decision. It is a two-stage Miller op-amp with a nulling resistor, and you use it as a unity-gain follower with `fb` tied to `out` outside the cell, so that a loop probe can break the loop there.
 
 ## Ports
 
 | port | direction | what it is |
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V, the n-well ring and the second stage's source |
-| vss | ground | the p-tap ring and the bias mirror's sources |
+| vss | ground | the p-tap ring, the bias mirror's sources and the resistor's substrate |
 | ibias | input | 100 nA into the diode-connected bias reference, from the chip's bias generator |
 | vin | input | non-inverting input, the 0.9 V reference |
 | fb | input | inverting input, tied to `out` |
@@ -17,7 +17,7 @@ All ports are met2 columns at the cell's left and right edges, labelled in the o
 
 ## The drawn buffer
 
-`ceral::vbuf` (in `layout/ceral/buffer.tcl`, built by `make` from `layout/vbuf.tcl`) draws every row as a matched strip with end dummies, from the same unit rows that `ceral::diff_pair` and `ceral::mirror` build, as the comparator does. The NMOS rows share one p-tap ring and the PMOS rows one n-well ring, their lines run to met2 columns in a channel on each side, and the Miller capacitor stands right of the right channel. `xschem/vbuf.sch` is the LVS reference and `xschem/vbuf.sym` its symbol.
+`ceral::vbuf` (in `layout/ceral/buffer.tcl`, built by `make` from `layout/vbuf.tcl`) draws every transistor row as a matched strip with end dummies, from the same unit rows that `ceral::diff_pair` and `ceral::mirror` build, as the comparator does. The NMOS rows share one p-tap ring and the PMOS rows one n-well ring, and their lines run to met2 columns in a channel on each side. The nulling resistor lies under the NMOS ring, and the Miller capacitor stands right of the right channel. `xschem/vbuf.sch` is the LVS reference and `xschem/vbuf.sym` its symbol.
 
 | device | fingers | W / L (um) | row |
 |---|---|---|---|
@@ -27,13 +27,23 @@ All ports are met2 columns at the cell's left and right edges, labelled in the o
 | input pair, nfet | 8 a side | 4 / 2 | ABBA, 2 dummies at each end, `vin` on the output side `y` |
 | load mirror, pfet | 4 a side | 2 / 2 | mirror strip 2:2, diode on `x` |
 | second stage, pfet | 40 | 2 / 0.5 | one strip, gate on `y` |
-| Miller capacitor | one cap_mim_m3_1 of 34 by 34 um | | top plate on `y`, bottom plate on `out` |
+| nulling resistor, res_xhigh_po_0p35 | 2 segments in series | 0.35 / 34 each | from `y` to `yz`, about 500 kOhm at tt |
+| Miller capacitor, cap_mim_m3_1 | one plate | 24 / 24 | top plate on `yz`, bottom plate on `out`, 1.17 pF at tt |
 
-The two bias strips both hold a reference unit on `ibias`, so the 100 nA splits between 4 reference fingers, the tail takes 100 nA and the sink 1.2 uA. The Miller capacitor is one plate and not an array, so it needs no dummy ring, and its bottom plate, whose parasitic to the substrate is the larger, sits on the low-impedance `out`. The cell is 4342.5 um2 (`signoff run signoff/vbuf.toml`).
+The two bias strips both hold a reference unit on `ibias`, so the 100 nA splits between 4 reference fingers, the tail takes 100 nA and the sink 1.2 uA. The Miller capacitor is one plate and not an array, so it needs no dummy ring, and its bottom plate, whose parasitic to the substrate is the larger, sits on the low-impedance `out`. Each resistor segment ends in a 2.16 um xpc contact region, the left ends are joined in li, and the right ends reach met1 lines into the right channel. The cell is 3146.3 um2 (`signoff run signoff/vbuf.toml`).
 
 ### Sizing against the plan
 
-The hand sizing below gives Cc = 2 pF and 1.1 uA in the second stage. An AC run of the schematic during sizing, with an ideal 18.5 pF load and the loop broken by a large inductor, gave 51 degrees at tt, because the second stage's pfet at 29 nA a finger runs at a g_m/I of 17 per V and not 25. The drawn buffer takes a larger Cc (2.3 pF at tt), 1.2 uA in the second stage and a load mirror of L = 2 um, which gave 60 to 62 degrees in the same run at tt, ss and ff. The loop bench below measures the margin on the extracted buffer with the extracted core as its load.
+The hand sizing below gives Cc = 2 pF and 1.1 uA in the second stage. These sizing runs were made on the schematic during the design and are not kept as benches.
+
+| step | what was run | what it gave | what changed |
+|---|---|---|---|
+| 1 | AC loop of the schematic with an ideal 18.5 pF load, the loop broken by a large inductor | 51 degrees at tt, because the second stage's pfet at 29 nA a finger runs at a g_m/I of 17 per V and not 25 | Cc to 2.3 pF, the second stage to 1.2 uA, the load mirror's L to 2 um, which gave 60 to 62 degrees |
+| 2 | the kick bench on the schematics | -1.69, -3.46 and -1.47 LSB at tt, ss and ff | the MSB clear's spike on `out` couples through Cc onto `y`, turns the second stage's pfet fully on for its duration and leaves about 38 mV on `out`, which the loop takes microseconds to return |
+| 3 | a nulling resistor in series with Cc, from 300 to 600 kOhm, with Cc from 2.3 down to 1.16 pF | at 450 to 600 kOhm and 1.16 pF, 63 to 79 degrees into 18.5 pF and a kick error of -0.08 to -0.22 LSB, at the same current | the drawn resistor and capacitor above |
+| 4 | the resistor as a chain of nfets with their gates on `vdd` | 8 degrees at tt, because `y` sits at 1.0 V at tt and leaves the chain near its threshold | dropped for the p+ poly resistor, whose value moves by about 15 percent over the corners (425, 500 and 575 kOhm at ff, tt and ss) |
+
+The resistor puts a left-half-plane zero near the second pole, so the margin grows and a smaller Cc doubles the unity-gain frequency without more current. It also keeps fast spikes on `out` off `y`.
 
 ## DC figures
 
@@ -42,10 +52,8 @@ The hand sizing below gives Cc = 2 pF and 1.1 uA in the second stage. An AC run 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | offset_mv, without mismatch | 0.61 | 0.46 | 0.78 | |
-| offset_mv, mean minus and plus 3 sigma of 40 samples | -3.37 to 5.12 | -3.40 to 4.84 (signoff sim) | -3.56 to 5.69 (signoff sim) | within 10 |
+| offset_mv, mean minus and plus 3 sigma of 40 samples | -3.80 to 5.43 | -3.82 to 5.14 (signoff sim) | -4.00 to 5.99 (signoff sim) | within 10 |
 | supply_ua | 1.507 | 1.495 | 1.519 | recorded |
-
-With the core's 0.98 uA at ff, the core and buffer draw about 2.5 uA against the 3 uA of `front_supply`, which the kick bench measures.
 
 ### Second routes
 
@@ -69,11 +77,11 @@ Figures from `signoff run signoff/vbuf.toml` on the extracted buffer and core:
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | gain_db | 77.1 | 76.8 | 74.7 | at least 60, stretch |
-| unity_khz | 78.1 | 83.3 | 76.3 | |
-| phase_margin_deg, s1 high | 61.6 | 62.2 | 61.0 | at least 60, stretch, and 45, own |
-| phase_margin_deg, s1 low | 81.3 | 81.4 | 81.5 | |
+| unity_khz | 149.7 | 173.9 | 138.1 | |
+| phase_margin_deg, s1 high | 69.6 | 78.8 | 63.0 | at least 60, stretch, and 45, own |
+| phase_margin_deg, s1 low | 112.1 | 126.3 | 102.9 | |
 
-The gain at ff is lowest with s1 high, where the core's off devices load `out` with about 100 nS. The fault `miller_cap_removed` (`tests/faults/vbuf_miller_cap_removed.patch`, the capacitor taken out of the layout generator and the schematic) drives the margin to -40.2 to -35.4 degrees, and `phase_margin_min` catches it.
+The gain at ff is lowest with s1 high, where the core's off devices load `out` with about 100 nS. With s1 low the resistor's zero lifts the phase above 90 degrees before the loop reaches 0 dB. The fault `miller_cap_removed` (`tests/faults/vbuf_miller_cap_removed.patch`, the capacitor taken out of the layout generator and the schematic) drives the margin to -39.1 to -34.3 degrees, and `phase_margin_min` catches it.
 
 ### Second routes
 
@@ -82,23 +90,37 @@ The gain at ff is lowest with s1 high, where the core's off devices load `out` w
 | figure | second route | route | probe | bound |
 |---|---|---|---|---|
 | gain_db | open-loop DC sweep of `fb` by 1 uV each side of the closed-loop point, with the core on `out` | 77.14 | 77.14 | 1 dB |
-| phase margin, s1 high (deg) | overshoot of a 1 mV input step, 5.28 percent, through the second-order relation between damping and margin | 64.3 | 62.8 | 7.5 degrees |
-| unity_khz | gm1/(2 pi Cc), with gm1 = 1.331 uS from the operating point and Cc = 2.332 pF from the kit's formula | 90.8 | 82.2 | 30 percent |
+| phase margin, s1 high (deg) | overshoot of a 1 mV input step, 1.59 percent, through the second-order relation between damping and margin | 69.7 | 72.4 | 7.5 degrees |
+| unity_khz | gm1/(2 pi Cc), with gm1 = 1.331 uS from the operating point and Cc = 1.166 pF from the kit's formula | 181.6 | 159.1 | 30 percent |
 
 The test also runs the bench on planted two-pole loops in `tests/cases/vbuf_loop/`, whose margins of 45.69 and 44.75 degrees it computes exactly. The bench gives 45.70 and 44.76 degrees. A loop whose gain never reaches 0 dB, a garbled stand-in and a missing one each stop the bench with an error.
 
+## The buffer on the core
+
+`benches/vbuf_kick.sp` puts the buffer on the core's `vcm` and runs two whole conversions at Cx = 6 pF, each in the power bench's 100 us period (5 us sampling, ten 1 us bit cycles, 84.95 us idle), with the bits decided by the ideal bench logic of `benches/convert.sp`. The first period starts from the operating point with every bit low, so its sampling phase holds no kick, and the second sampling phase returns from the first conversion. The bench prints `error_lsb`, `vcm` at the end of the second sampling phase less its value at the end of the first, in the LSB at 6 pF of the corner (2 (Cu/32) VREF / ((31 + 31/32) Cu + 0.3 pF + 1 pF + 2 Cx) with the kit's unit), `supply_ua`, the mean current from `vdd`, `vref` and `vin` over the second period, and `code`, the second conversion's code.
+
+Figures from `signoff run signoff/vbuf.toml` on the extracted buffer and core:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| error_lsb | -0.092 | -0.189 | -0.248 | within 0.5, stretch (`kick_settling`) |
+| supply_ua | 2.125 | 2.175 | 2.550 | at most 3, own (`front_supply`) |
+| code at 6 pF | 830 | 736 | 943 | |
+
+`tests/test_vbuf_kick.py` runs the bench at tt on the schematics at 6 and 3 pF and finds the conversion bench's codes with the ideal source, 868 and 467, through the buffer as well, with errors of -0.085 and -0.074 LSB. It also runs the bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (2.80 and 3.01 uA in all), and the bench gives those figures and the hand LSB of 1.28674 mV. A stand-in core that keeps every trial gives 1023 and one that drops every trial gives 0, and a garbled or missing stand-in stops the bench.
+
 ## Corner crossings
 
-The dc and loop benches were run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. R and C move no DC figure, so for the dc bench the crossings with low or high R and C repeat ss and ff. The margin is least at ss with low R and C, where the unity-gain frequency is highest.
+The dc, loop and kick benches were run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. R and C move no DC figure, so for the dc bench the crossings with low or high R and C repeat ss and ff.
 
-| crossing | offset_mv, mean minus and plus 3 sigma of 40 samples | supply_ua | gain_db | unity_khz | phase_margin_deg |
-|---|---|---|---|---|---|
-| slow and hot (ss, 1.62 V, 85 C, high R and C) | -3.62 to 5.64 | 1.507 | 76.7 | 60.8 | 64.3 |
-| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -3.49 to 5.76 | 1.519 | 73.6 | 76.2 | 61.7 |
-| slow with low R and C (ss, 1.62 V, -40 C) | -3.40 to 4.84 | 1.495 | 76.8 | 104.1 | 61.1 |
-| fast with high R and C (ff, 1.98 V, 85 C) | -3.56 to 5.69 | 1.519 | 74.7 | 61.0 | 61.9 |
+| crossing | offset_mv, mean minus and plus 3 sigma of 40 samples | supply_ua | gain_db | unity_khz | phase_margin_deg | error_lsb | kick supply_ua |
+|---|---|---|---|---|---|---|---|
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.06 to 5.94 | 1.507 | 76.7 | 118.4 | 74.3 | -0.164 | 2.107 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -3.93 to 6.07 | 1.519 | 73.6 | 138.4 | 63.9 | -0.483 | 2.248 |
+| slow with low R and C (ss, 1.62 V, -40 C) | -3.82 to 5.14 | 1.495 | 76.8 | 196.6 | 69.1 | -0.039 | 2.050 |
+| fast with high R and C (ff, 1.98 V, 85 C) | -4.00 to 5.99 | 1.519 | 74.7 | 116.4 | 71.0 | -0.305 | 2.584 |
 
-No crossing missed a row.
+No crossing missed a row. The kick error is largest fast and hot at the low supply, -0.483 LSB, where the LSB is smallest (1.06 mV).
 
 ## The load
 
@@ -113,7 +135,7 @@ No crossing missed a row.
 | capacitance_s1_closed_pf | charge of a 10 mV step over 1 us with s1 closed, less that of the microsecond before | 16.1 | 18.5 | 14.2 |
 | capacitance_s1_open_pf | the same with s1 open | 0.078 | 0.079 | 0.078 |
 
-These are from `make vcm-load` on the extracted core of this change. The peaks are the two top plates' dipole through the two reset gates, which their own capacitance supplies, and the net charge is what the buffer must return. At ff the off devices push a steady 174 nA into `vcm` through the whole sampling phase, which the output stage must sink with margin. With s1 closed, `vcm` sees both top plates through the reset gates, 2 (31 + 31/32) Cu, which is 16.0, 18.1 and 14.1 pF for the extracted units of 250.97, 283.21 and 220.90 fF. `tests/test_vcm_load.py` compares the schematic's figure at tt, 15.36 pF, with the same sum of the kit's unit (15.33 pF).
+These are from `make vcm-load` on the extracted core. The peaks are the two top plates' dipole through the two reset gates, which their own capacitance supplies, and the net charge is what the buffer must return. At ff the off devices push a steady 174 nA into `vcm` through the whole sampling phase, which the output stage must sink with margin. With s1 closed, `vcm` sees both top plates through the reset gates, 2 (31 + 31/32) Cu, which is 16.0, 18.1 and 14.1 pF for the extracted units of 250.97, 283.21 and 220.90 fF. `tests/test_vcm_load.py` compares the schematic's figure at tt, 15.36 pF, with the same sum of the kit's unit (15.33 pF).
 
 ## Hand sizing
 
@@ -131,4 +153,4 @@ The plan's two-stage Miller op-amp in unity-gain feedback has an NMOS input pair
 | buffer supply | 1.3 uA | 2 x 50 nA, 1.1 uA and the 100 nA bias |
 | core and buffer at ff | 2.3 uA | with the core's 0.98 uA, against the 3 uA limit |
 
-The net return charge at ss, 161 fC, moves 18.5 pF by 8.7 mV. A loop with a unity-gain frequency of 110 kHz has a time constant of 1.45 us, so over the 5 us of sampling the error falls by e^-3.4 to 0.28 mV, 0.22 LSB at 6 pF and ss (1.28 mV), inside the kick row's 0.5 LSB. The 174 nA at ff is 16 percent of the second stage's current.
+The net return charge at ss, 161 fC, moves 18.5 pF by 8.7 mV. A loop with a unity-gain frequency of 110 kHz has a time constant of 1.45 us, so over the 5 us of sampling the error falls by e^-3.4 to 0.28 mV, 0.22 LSB at 6 pF and ss (1.28 mV), inside the kick row's 0.5 LSB. The 174 nA at ff is 16 percent of the second stage's current. The kick bench later showed that this linear estimate leaves out the spike that reaches `y` through Cc (step 2 of the sizing runs above).
