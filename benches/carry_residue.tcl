@@ -4,10 +4,8 @@
 # transition, so that the copy prints the residue of each carry in LSB against the corrected
 # prediction. Usage: tclsh benches/carry_residue.tcl CARRY_DECK OUTPUT
 
-proc fail {text} {
-    puts stderr "carry_residue: error: $text"
-    exit 1
-}
+source [file join [file dirname [info script]] variant.tcl]
+set variant::name carry_residue
 
 # Replace the trials with a bisection
 # The search starts 2 LSB either side of the corrected prediction, which must bracket the
@@ -63,15 +61,7 @@ end
 }
 
 # Read the carry bench
-lassign $argv source target
-if {[llength $argv] != 2} {
-    fail "usage: tclsh benches/carry_residue.tcl CARRY_DECK OUTPUT"
-}
-if {[catch {open $source} channel]} {
-    fail "cannot read $source"
-}
-set text [read $channel]
-close $channel
+lassign [variant::read_source $argv "tclsh benches/carry_residue.tcl CARRY_DECK OUTPUT"] source target text
 
 # Cut the trials out
 set title "* Decisions of the converter core at its major carries\n"
@@ -87,8 +77,4 @@ append deck [string range $text [string length $title] [expr {$start - 1}]]
 append deck $bisection [string range $text $end end]
 
 # Write the variant
-file mkdir [file dirname $target]
-set channel [open $target w]
-puts -nonewline $channel $deck
-close $channel
-puts stderr "carry_residue: wrote $target"
+variant::write $target $deck

@@ -5,10 +5,8 @@
 # charge and peaks, the current during sampling and the two capacitances. Usage:
 #     tclsh benches/vcm_load.tcl POWER_DECK OUTPUT
 
-proc fail {text} {
-    puts stderr "vcm_load: error: $text"
-    exit 1
-}
+source [file join [file dirname [info script]] variant.tcl]
+set variant::name vcm_load
 
 # Replace one text that must stand exactly once
 proc replace_once {text old new source} {
@@ -76,15 +74,7 @@ echo capacitance_s1_open_pf = $&capacitance_s1_open_pf
 .end
 }
 
-lassign $argv source target
-if {[llength $argv] != 2} {
-    fail "usage: tclsh benches/vcm_load.tcl POWER_DECK OUTPUT"
-}
-if {[catch {open $source} channel]} {
-    fail "cannot read $source"
-}
-set text [read $channel]
-close $channel
+lassign [variant::read_source $argv "tclsh benches/vcm_load.tcl POWER_DECK OUTPUT"] source target text
 
 # Take the power bench's circuit and timing, with the sensor at 6 pF and vcm stepped
 set title "* Supply current of the converter core at 10 kS/s\n"
@@ -102,8 +92,4 @@ if {$control < 0} {
 }
 set deck "[string range $deck 0 [expr {$control - 1}]]$steps\n$measurements"
 
-file mkdir [file dirname $target]
-set channel [open $target w]
-puts -nonewline $channel $deck
-close $channel
-puts stderr "vcm_load: wrote $target"
+variant::write $target $deck

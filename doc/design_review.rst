@@ -9,8 +9,7 @@ parts they touch are built. The last column names the test or run that covers ea
 plainly when that test is not built yet. The study itself turned up the further findings S5 and S6. Findings
 T1 to T5 come from the plan's second round, after the specified sensor-pin stray (S2) grew the unit to
 10.8 um. Findings U1 to U8 come from the plan's third round, which added release 0.3 (the views of the core,
-the VCM buffer) and the comparator's systematic-offset row. Most of what covers them is part of release 0.3
-and is not built yet, and the last column says so row by row.
+the VCM buffer) and the comparator's systematic-offset row. The last column names what covers each.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +256,9 @@ and is not built yet, and the last column says so row by row.
      - The kick bench runs two conversions, each in the power bench's 100 us period, with the bits decided by
        the ideal bench logic of ``benches/convert.sp``, and prints the error, the mean supply over the second
        period and the code.
-     - Not built yet. The kick bench of ``signoff/vbuf.toml`` and its code test against ``benches/convert.sp``
-       come with the buffer in release 0.3.
+     - ``benches/vbuf_kick.sp`` in ``signoff/vbuf.toml``, whose rows ``front_supply`` (2.125 to 2.550 uA) and
+       ``kick_settling`` (-0.092 to -0.248 LSB) are met at tt, ss and ff, and ``tests/test_vbuf_kick.py``, which
+       finds the conversion bench's codes at 6 and 3 pF through the buffer.
    * - U2
      - A ``[[rebuilt]]`` entry for the datasheet in ``signoff/cdc.toml`` compares two outputs of the same
        committed tables, so a layout change that moves ENOB leaves it passing. ``signoff`` runs

@@ -1,4 +1,4 @@
-# Tests of the inverter and core generators
+# Tests of the inverter, core and buffer generators
 
 import os
 import subprocess
@@ -24,7 +24,7 @@ def message(result):
     return next((line for line in result.stderr.splitlines() if line.startswith("ceral:")), "")
 
 
-# Refuse illegal inverters and a core without its parts
+# Refuse illegal inverters, a core without its parts and a badly named buffer
 
 @pytest.mark.parametrize("call, phrase", [
     pytest.param("ceral::inverter inv 1.0 0.15 1 2.0 0.25 1 0.5 $out", "share one width", id="widths-differ"),
@@ -32,6 +32,7 @@ def message(result):
     pytest.param("ceral::inverter inv 1.0 0.15 0 1.0 0.25 2 0.5 $out", "nfet finger count", id="no-nfet-finger"),
     pytest.param("ceral::inverter 9inv 1.0 0.15 1 1.0 0.25 2 0.5 $out", "cell name", id="bad-name"),
     pytest.param("ceral::cdc_core core $out", "which is not built", id="core-without-parts"),
+    pytest.param("ceral::vbuf 9buf $out", "cell name", id="buffer-bad-name"),
 ])
 def test_refused(call, phrase, tmp_path, report):
     result = run_magic(call, tmp_path)

@@ -25,29 +25,20 @@ BIAS = 100e-9
 RELEASE_SAMPLES = 20
 BUFFER_SAMPLES = 40
 
-# Counted by reading each device line of the schematic netlists
-DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\w+) .*?\bL=(\S+) W=(\S+)", re.MULTILINE)
+# Read each device line of a netlist, with W and L in either order
+DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\w+) (.*)$", re.MULTILINE)
 
 
 # Read each device of a netlist as name, drain, gate, source, model, W and L
 
 def devices(path):
-    found = [
-        {"name": name, "drain": drain, "gate": gate, "source": source, "model": model, "w": float(w), "l": float(l)}
-        for name, drain, gate, source, _body, model, l, w in DEVICE.findall(Path(path).read_text())
-    ]
-    if not found:
-        raise AssertionError(f"{path}: no device")
-    return found
-
-
-def generator_devices(path):
-    # The generators write W before L, unlike xschem
-    pattern = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\w+) W=(\S+) L=(\S+)", re.MULTILINE)
-    found = [
-        {"name": name, "drain": drain, "gate": gate, "source": source, "model": model, "w": float(w), "l": float(l)}
-        for name, drain, gate, source, _body, model, w, l in pattern.findall(Path(path).read_text())
-    ]
+    found = []
+    for name, drain, gate, source, _body, model, rest in DEVICE.findall(Path(path).read_text()):
+        sizes = dict(re.findall(r"\b([WL])=(\S+)", rest))
+        if set(sizes) != {"W", "L"}:
+            continue
+        found.append({"name": name, "drain": drain, "gate": gate, "source": source, "model": model,
+                      "w": float(sizes["W"]), "l": float(sizes["L"])})
     if not found:
         raise AssertionError(f"{path}: no device")
     return found
@@ -151,8 +142,8 @@ echo gm_over_id = $&gm_over_id
 
 
 def test_offset_sigma_against_pelgrom(tmp_path, report):
-    release_pair = generator_devices(NETLISTS / "ceral_pair_n.spice")
-    release_mirror = generator_devices(NETLISTS / "ceral_mirror_p.spice")
+    release_pair = devices(NETLISTS / "ceral_pair_n.spice")
+    release_mirror = devices(NETLISTS / "ceral_mirror_p.spice")
     buffer = devices(NETLISTS / "vbuf.spice")
 
     # Measure the release 0.1 pair's offset sigma

@@ -74,50 +74,40 @@ def test_bench_refuses(case, tmp_path, report):
 
 # Compare the probe's gain with an open-loop sweep of the same netlists
 
-OPEN_LOOP = """* Open-loop gain of the buffer with the core at rest as its load
+# Build a deck of the buffer on the core at rest, with s1 high, at the bench's 6 pF
+
+def on_core(title, control, vin="0.9", fb="out", extra=""):
+    return f"""* {title}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vref vref 0 {{vdd}}
-Vin vin 0 0.9
+Vin vin 0 {vin}
 Vhigh high 0 {{vdd}}
 Ibias vdd ibias 100n
-Xbuf vdd vss ibias vin fb out vbuf
+Xbuf vdd vss ibias vin {fb} out vbuf
 Xcore vdd vss vref out cxp cxn high 0 0 0 0 0 0 0 0 0 0 0 0 outp outn cdc_core
 Cpp cxp vss 1p
 Cpn cxn vss 1p
 Cx cxp cxn 6p
-Vfb fb 0 {point}
-.option rshunt=1e12
+{extra}.option rshunt=1e12
 .control
-dc vfb {low} {high} {step}
-let open_gain = -(v(out)[2] - v(out)[0]) / (v(fb)[2] - v(fb)[0])
-let open_db = db(open_gain)
-let centre = v(out)[1]
-print open_db centre
+{control}
 .endc
 .end
 """
 
-CLOSED_POINT = """* Closed-loop operating point of the buffer on the core
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vref vref 0 {vdd}
-Vin vin 0 0.9
-Vhigh high 0 {vdd}
-Ibias vdd ibias 100n
-Xbuf vdd vss ibias vin out out vbuf
-Xcore vdd vss vref out cxp cxn high 0 0 0 0 0 0 0 0 0 0 0 0 outp outn cdc_core
-Cpp cxp vss 1p
-Cpn cxn vss 1p
-Cx cxp cxn 6p
-.option rshunt=1e12
-.control
-op
+
+CLOSED_POINT = on_core("Closed-loop operating point of the buffer on the core", """op
 let closed = v(out)
-print closed
-.endc
-.end
-"""
+print closed""")
+
+
+def open_loop(point):
+    return on_core("Open-loop gain of the buffer on the core", f"""dc vfb {point - SWEEP_STEP} {point + SWEEP_STEP * 1.001} {SWEEP_STEP}
+let open_gain = -(v(out)[2] - v(out)[0]) / (v(fb)[2] - v(fb)[0])
+let open_db = db(open_gain)
+let centre = v(out)[1]
+print open_db centre""", fb="fb", extra=f"Vfb fb 0 {point}\n")
 
 
 def reference(folder, text, figures):
@@ -131,8 +121,7 @@ def reference(folder, text, figures):
 def test_gain_against_open_loop_sweep(tmp_path, report):
     probe = run_loop(tmp_path / "probe", NETLISTS / "vbuf.spice", NETLISTS / "cdc_core.spice")
     closed = reference(tmp_path / "closed", CLOSED_POINT, ("closed",))["closed"]
-    text = OPEN_LOOP.format(point=closed, low=closed - SWEEP_STEP, high=closed + SWEEP_STEP * 1.001, step=SWEEP_STEP)
-    sweep = reference(tmp_path / "open", text, ("open_db", "centre"))
+    sweep = reference(tmp_path / "open", open_loop(closed), ("open_db", "centre"))
     report(f"closed-loop point {closed:.6f} V, open loop there {sweep['centre']:.6f} V")
     report(f"probe {probe['gain_db']:.2f} dB, open-loop sweep {sweep['open_db']:.2f} dB")
     assert abs(sweep["centre"] - closed) < 1e-3
@@ -141,29 +130,12 @@ def test_gain_against_open_loop_sweep(tmp_path, report):
 
 # Compare the margin with the overshoot of a small closed-loop step
 
-STEP = """* Small step of the buffer's input with the core at rest as its load
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vref vref 0 {{vdd}}
-Vin vin 0 pwl(0 0.9 20u 0.9 20.001u {top})
-Vhigh high 0 {{vdd}}
-Ibias vdd ibias 100n
-Xbuf vdd vss ibias vin out out vbuf
-Xcore vdd vss vref out cxp cxn high 0 0 0 0 0 0 0 0 0 0 0 0 outp outn cdc_core
-Cpp cxp vss 1p
-Cpn cxn vss 1p
-Cx cxp cxn 6p
-.option rshunt=1e12
-.control
-tran 10n 120u
+STEP = on_core("Small step of the buffer's input on the core", """tran 10n 120u
 meas tran before find v(out) at=19u
 meas tran peak max v(out) from=20u to=120u
 meas tran after find v(out) at=120u
 let overshoot = (peak - after) / (after - before)
-echo overshoot = $&overshoot
-.endc
-.end
-"""
+echo overshoot = $&overshoot""", vin=f"pwl(0 0.9 20u 0.9 20.001u {0.9 + INPUT_STEP})")
 
 
 def margin_from_overshoot(overshoot):
@@ -176,7 +148,7 @@ def margin_from_overshoot(overshoot):
 
 def test_margin_against_overshoot(tmp_path, report):
     probe = run_loop(tmp_path / "probe", NETLISTS / "vbuf.spice", NETLISTS / "cdc_core.spice")
-    overshoot = reference(tmp_path / "step", STEP.format(top=0.9 + INPUT_STEP), ("overshoot",))["overshoot"]
+    overshoot = reference(tmp_path / "step", STEP, ("overshoot",))["overshoot"]
     margin = margin_from_overshoot(overshoot)
     report(f"step overshoot {100 * overshoot:.2f} %, second-order margin {margin:.1f} deg, "
            f"probe {probe['phase_margin_high_deg']:.1f} deg with s1 high")
@@ -194,26 +166,10 @@ def test_margin_from_overshoot_textbook_points():
 
 # Compare the unity-gain frequency with gm1 / (2 pi Cc)
 
-PAIR_POINT = """* Transconductance of one side of the pair
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vref vref 0 {{vdd}}
-Vin vin 0 0.9
-Vhigh high 0 {{vdd}}
-Ibias vdd ibias 100n
-Xbuf vdd vss ibias vin out out vbuf
-Xcore vdd vss vref out cxp cxn high 0 0 0 0 0 0 0 0 0 0 0 0 outp outn cdc_core
-Cpp cxp vss 1p
-Cpn cxn vss 1p
-Cx cxp cxn 6p
-.option rshunt=1e12
-.control
-op
-let gm1 = {sum}
-echo gm1 = $&gm1
-.endc
-.end
-"""
+def pair_point(terms):
+    return on_core("Transconductance of one side of the pair", f"""op
+let gm1 = {terms}
+echo gm1 = $&gm1""")
 
 
 def test_unity_against_miller_capacitor(tmp_path, report):
@@ -228,7 +184,7 @@ def test_unity_against_miller_capacitor(tmp_path, report):
     folder = tmp_path / "point"
     folder.mkdir()
     deck = folder / "reference.sp"
-    deck.write_text(PAIR_POINT.format(sum=terms))
+    deck.write_text(pair_point(terms))
     gm1 = spice.run(deck, spice.cells(folder, flat, NETLISTS / "cdc_core.spice"), "tt", ("gm1",))["gm1"]
     sides = re.search(r"^XCC \S+ \S+ sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", schematic, re.MULTILINE)
     assert sides, "no Miller capacitor CC in the buffer's netlist"

@@ -121,7 +121,7 @@ Before the tests ran in parallel, `make test` took 891 s of a 32.8-minute run on
 | `tests/test_split_array.py` | the split array generator's refusals, its netlist's devices and ports for the converter's table and both fault tables, the layout against its own netlist after extraction, the labels, and the placement of each half |
 | `tests/test_cdac_weights.py` | the array bench on planted cases in `tests/cases/cdac/` (just past and just inside each of the three limits, a Cs short of the unit, two carry errors in both orders, 0.25 LSB on every upper group, missing and garbled netlists), the extracted array against a charge solution of its own capacitors and against Cu Cs / (Cs + 31 Cu + p), and the schematic's unit against the kit's formula at tt, ss and ff |
 | `tests/test_core_benches.py` | the settle and power benches on planted copies of the core's topology (an s2 switch just past and just inside the settling limit, a slow reset on either side, a planted leak against its hand drift, an open driver, missing and garbled inputs), and the power figure against the charge balance |
-| `tests/test_core_generators.py` | the inverter generator's refusals and netlist, the core generator's refusal without its parts, each bit's driver against its group, and the frame that the core reads from a driver against the row geometry and with a missing label |
+| `tests/test_core_generators.py` | the inverter generator's refusals and netlist, the core generator's refusal without its parts, the buffer generator's refusal of a bad name, each bit's driver against its group, and the frame that the core reads from a driver against the row geometry and with a missing label |
 | `tests/test_convert.py` | the conversion bench on the core's schematic either side of two transitions that the carry bench predicts, and a garbled plant and a missing netlist |
 | `tests/test_sar_bench.py` | the sar bench at tt on the extracted core against the cdac bench's weights within 0.01 units, the loop's code on the bench's record against a transistor-level conversion of the extracted core at 5 pF after the offset at 1 pF (193 and 703 on both sides), and a missing netlist, a garbled netlist and a renamed bit node, each of which must fail |
 | `tests/test_carry.py` | the carry bench on the core's schematic (the core as drawn, 10 fF more on each pin against its hand shift, bit 7 one LSB heavy, 0.35 and 0.15 LSB heavy either side of the quarter-LSB trials, transitions below and above 0 to 6 pF and a carry below 0 pF, a garbled plant and a missing netlist) |
@@ -152,11 +152,11 @@ A case that fails is kept as a strict expected failure, so pytest reports it as 
 
 | path | contents |
 |---|---|
-| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl`, `comparator.tcl`, `split.tcl` and `core.tcl`), one script per signed-off cell, and `cdc_core_lef.tcl`, which writes the core's abstract |
-| `xschem/` | the schematics of the comparator, its input stage and the core, their symbols, the symbols of the generator-netlisted cells, the core's test bench `tb_cdc_core.sch`, and `xschemrc` |
+| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl`, `comparator.tcl`, `split.tcl`, `core.tcl` and `buffer.tcl`), one script per signed-off cell, and `cdc_core_lef.tcl`, which writes the core's abstract |
+| `xschem/` | the schematics of the comparator, its input stage, the core and the buffer, their symbols, the symbols of the generator-netlisted cells, the core's test bench `tb_cdc_core.sch`, and `xschemrc` |
 | `lef/` | the core's abstract, written by `make` and committed |
 | `analysis/` | sizing, behavioural model, SAR loop |
-| `benches/` | ngspice decks, the S-curve deck that only the tests run, `carry_residue.tcl`, which writes the carry bench's bisecting variant, and the sar and model_code commands |
+| `benches/` | ngspice decks, the S-curve deck that only the tests run, the variant generators `carry_residue.tcl` (the carry bench's bisecting variant) and `vcm_load.tcl` (the power bench's load variant) with their helpers in `variant.tcl`, and the sar and model_code commands |
 | `verilog/` | the behavioural model `cdc_core.v`, the sequencer `cdc.v`, the test bench `tb_cdc.v` and the parameter generator `cdc_params.tcl` |
 | `checks/` | the ring check |
 | `signoff/` | one configuration per design, the locked limits, `pending` |
