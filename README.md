@@ -104,6 +104,8 @@ The comparator and the core take most of CI's time. `signoff run signoff/cdc.tom
 
 Before the tests ran in parallel, `make test` took 891 s of a 32.8-minute run on 2 cores, on a clean clone of commit 920f615.
 
+The buffer's configuration came with commits adcce76 and 8891a6d. The run of `.ci/run` on a clean clone of 8891a6d held to 2 cores, with an empty HOME, took 25.8 minutes, of which `make test` took 563 s and `signoff run signoff/vbuf.toml` about 2 minutes (drc, lvs and pex 19 s, the spec check 77 s, the faults check 15 s). The other cores ran the release runs of the four configurations at the same time.
+
 `signoff/views.toml` came with commit 1552d53, whose run of `.ci/run` on a clean clone held to 2 cores took 32.5 minutes. Its views run took about 4.3 minutes of that (drc, lvs, pex and lef 27 s, the spec check 126 s and the faults check 106 s), and the run of commit 2903103 before it took 28.6 minutes.
 
 ## Tests
