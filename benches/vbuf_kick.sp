@@ -35,7 +35,6 @@ Cx cxp cxn {cx}
 .param period=100u
 .param first=5.05u
 .csparam period={period}
-.csparam first={first}
 Vs1 s1 0 pulse({vdd} 0 5u 1n 1n {period - 5u - 2n} {period})
 Vs2 s2 0 pulse(0 {vdd} {first} 1n 1n {10u - 2n} {period})
 Vclk clk 0 pwl(0 0

@@ -109,7 +109,7 @@ The buffer `vbuf` drives `vcm` as a unity-gain follower, with `fb` tied to `out`
 | loop_gain | DC loop gain measured by a loop probe | at least 60 | 77.14 | 76.79 | 74.73 | dB |
 | phase_margin | phase margin measured by a loop probe | at least 60 | 69.62 | 78.75 | 62.95 | deg |
 | offset | follower offset, out less vin at 0.9 V, mean plus and minus three sigma over 40 mismatch samples | -10 to 10 | -3.798 to 5.43 |  |  | mV |
-| supply | current of the buffer and its bias, recorded until the kick bench measures the core and buffer together | recorded | 1.507 | 1.495 | 1.519 | uA |
+| supply | current of the buffer and its bias alone, recorded; front_supply holds the core and buffer together | recorded | 1.507 | 1.495 | 1.519 | uA |
 | phase_margin_min | phase margin of the loop with the core as its load, the worse of s1 high and low | at least 45 | 69.62 | 78.75 | 62.95 | deg |
 | front_supply | mean current of core, buffer and bias over the kick bench's second period, the analog core's limit with its buffer | at most 3 | 2.125 | 2.175 | 2.55 | uA |
 
