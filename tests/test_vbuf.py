@@ -36,7 +36,7 @@ def devices(path):
     for name, drain, gate, source, _body, model, rest in DEVICE.findall(Path(path).read_text()):
         sizes = dict(re.findall(r"\b([WL])=(\S+)", rest))
         if set(sizes) != {"W", "L"}:
-            continue
+            raise AssertionError(f"{path}: device X{name} has no W and L")
         found.append({"name": name, "drain": drain, "gate": gate, "source": source, "model": model,
                       "w": float(sizes["W"]), "l": float(sizes["L"])})
     if not found:
