@@ -3,7 +3,9 @@
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
-CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml
+CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml signoff/vbuf_fc.toml \
+	signoff/sar_logic.toml signoff/primitives_sg13g2.toml
+LATE_CONFIGS = signoff/views.toml signoff/converter.toml
 CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core vbuf
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
@@ -100,13 +102,20 @@ build/netlist/cdc_core.spice: xschem/cdc_core.sch xschem/comparator.sch xschem/c
 	cat $(foreach cell,$(GENERATED),build/netlist/$(cell).spice) >> $@
 
 # Sign off every configuration, then print the open items
-# The datasheet and the views run come last, because they read the tables that the other runs leave.
+# The views and converter runs come last, because they read the datasheet and the Verilog
+# model's weights, which are written from the tables that the other runs leave.
 signoff: setup layouts
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; \
-	$(MAKE) --no-print-directory datasheet verilog-params && signoff run signoff/views.toml || status=1; \
+	if $(MAKE) --no-print-directory datasheet verilog-params; then \
+		for config in $(LATE_CONFIGS); do \
+			signoff run $$config || status=1; \
+		done; \
+	else \
+		status=1; \
+	fi; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

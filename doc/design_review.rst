@@ -9,7 +9,10 @@ parts they touch are built. The last column names the test or run that covers ea
 plainly when that test is not built yet. The study itself turned up the further findings S5 and S6. Findings
 T1 to T5 come from the plan's second round, after the specified sensor-pin stray (S2) grew the unit to
 10.8 um. Findings U1 to U8 come from the plan's third round, which added release 0.3 (the views of the core,
-the VCM buffer) and the comparator's systematic-offset row. The last column names what covers each.
+the VCM buffer) and the comparator's systematic-offset row. Findings V1 to V5 come from the fourth round,
+which added release 0.4 (the folded-cascode buffer, the SAR logic and its cells, the converter ``cdc`` laid
+out whole, and the primitives on SG13G2). None of release 0.4 is built yet, so each V row names the test or
+run that will cover it and says that it is not built. The last column names what covers each.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +324,61 @@ the VCM buffer) and the comparator's systematic-offset row. The last column name
      - ``.ci/run`` installs its packages, Icarus Verilog and Verilator before the tool check, and runs on a
        clean clone with an empty HOME. The Verilog tests read the records of the 8-core CI run of commit
        81cd18c, committed in ``tests/cases/verilog/``. gnuplot comes with the datasheet (U3).
+   * - V1
+     - The logic idles with ``s1`` and ``s2`` low and ``b`` holding the code. With an asynchronous reset on
+       every flip-flop, ``rst_n`` after a 6 pF conversion (codes 830, 736 and 943 at tt, ss and ff) switches
+       every kept X plate to VREF while ``topx`` floats on the array alone, a step of 1.42, 1.14 and 1.76 V,
+       which ends 0.52, 0.42 and 0.68 V beyond the rails against the 0.3 V of the return-excursion row.
+     - high
+     - ``b`` changes only while ``s1`` or ``s2`` is high. ``rst_n`` resets the sequencer and drops both
+       switches but never touches ``b``, and its release runs one return before the logic idles. The bit
+       flip-flops take the form without reset, and ``s2`` falls 125 ns after the last bit is kept. The
+       Verilog model reports a change of ``b`` with both switches open.
+     - Not built yet. The rows ``idle_bit_changes`` and ``sequence`` of ``signoff/sar_logic.toml`` with the
+       sequence bench's reset cases, the row ``reset_excursion`` of ``signoff/converter.toml`` at tt, ss and
+       ff, and a misuse test of the Verilog model just past and just inside, each standing in
+       ``signoff/pending`` until it is built.
+   * - V2
+     - With ``s1`` high at ff the core's off gates load ``vcm`` with about 100 to 180 nS, so a single-stage
+       folded cascode's DC gain is at most gm1/G_L, 31 dB at the planned 3.6 uS, and the own 60 dB gain row
+       would fail on the clean design. The net charge of the return to sampling is 161 fC at ss and -118 fC
+       at ff (6.8 and 6.4 LSB), not the 25 fC at tt that the plan had sized from.
+     - high
+     - ``vbuf_fc`` is a two-stage op-amp, a folded-cascode first stage and a common-source output stage,
+       sized from the measured load at every corner with no current target beyond its rows. Its fault
+       removes the compensation capacitor and must fail ``phase_margin_min``, which passes clean.
+     - Not built yet. The loop and kick benches on the schematic at ss and ff before layout, then the rows
+       ``loop_gain_min``, ``phase_margin_min`` and ``front_supply`` and the fault ``fc_compensation_removed``
+       of ``signoff/vbuf_fc.toml``, each standing in ``signoff/pending`` until it is built.
+   * - V3
+     - One static flip-flop of 0.5 um devices takes 0.067 pJ a clock period at ff, 85 C and 1.98 V. Thirty
+       of them clocked through all 61 periods of a conversion take 123 pJ, 0.62 uA at 10 kS/s, and with the
+       2.55 uA of core and ``vbuf`` at ff the converter would draw 3.28 uA against its 3 uA row.
+     - high
+     - Own rows on the logic, at most 50 pJ a conversion and 0.1 uA in idle at every corner, met by gating
+       the clock of every flip-flop that can't change. pfets at least 0.25 um, nfets from 0.15 um.
+     - Not built yet. The rows ``logic_energy`` and ``logic_idle_current`` of ``signoff/sar_logic.toml`` at
+       tt, ss and ff, a test of the energy against a hand count of clocked periods times switched capacitance
+       times VDD squared, and the row ``converter_supply`` of ``signoff/converter.toml`` at ff, each standing
+       in ``signoff/pending`` until it is built.
+   * - V4
+     - Thirty flip-flops (844 devices) simulate at 4.2 s of CPU a microsecond with the clock running. Three
+       sensor values at three corners over two 100 us periods take at least 99 CPU minutes for the logic
+       alone, about 50 minutes on 2 cores beside today's CI.
+     - high
+     - One run per corner converts 0.7, 3.0 and 5.3 pF back to back. The supply is one period's charge plus
+       the measured idle current over the rest of 100 us, compared once outside CI with two whole periods at
+       tt, and the logic's cases share one run per corner.
+     - Not built yet. The conversion bench of ``signoff/converter.toml`` and the logic benches of
+       ``signoff/sar_logic.toml``. Each configuration's time on 2 cores is stated in the README when it lands.
+       The README states the time of ``.ci/run`` with all seven configurations declared.
+   * - V5
+     - ``signoff`` renumbers extracted devices, so a saturation voltage can be read only with
+       ``--schematic``, and a deck shared with ``vbuf`` that probed ``vbuf_fc``'s inner devices would error
+       on ``vbuf``'s netlist and void ``vbuf``'s signed-off offset row.
+     - medium
+     - The shared decks probe only the buffer's ports, and the headroom figure is dropped. The buffer's note
+       gives each device's V_DS and saturation voltage at the two extreme corners from
+       ``signoff sim --schematic``, and a device out of saturation shows in ``loop_gain_min``.
+     - Not built yet. ``signoff/vbuf_fc.toml`` runs the benches of ``vbuf`` from decks that differ only in
+       the buffer's name, and ``signoff/vbuf.toml`` keeps its own decks and runs.

@@ -35,7 +35,7 @@ The rest is installed by `make setup`, which both commands run first. It install
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist into `build/` (the schematics are netlisted by xschem in batch), runs `signoff run` on `signoff/primitives.toml`, `signoff/cdc.toml` and `signoff/vbuf.toml`, writes the datasheet, runs `signoff run signoff/views.toml`, and prints `signoff/pending` |
+| `make` | builds every layout and netlist into `build/` (the schematics are netlisted by xschem in batch), runs `signoff run` on `signoff/primitives.toml`, `signoff/cdc.toml`, `signoff/vbuf.toml`, `signoff/vbuf_fc.toml`, `signoff/sar_logic.toml` and `signoff/primitives_sg13g2.toml`, writes the datasheet and the Verilog model's parameters, runs `signoff run` on `signoff/views.toml` and `signoff/converter.toml`, and prints `signoff/pending` |
 | `make test` | builds the layouts and runs the project's tests in parallel, each test file on one worker and one worker a core (`python3 -m pytest -v -n N --dist loadfile tests`, N from `nproc` or `TEST_WORKERS`) |
 
 These serve single steps.
@@ -89,9 +89,13 @@ The design notes of each block are in `doc/`.
 | `signoff/primitives.toml` | primitives of release 0.1 | the nine cells, the array and unit benches, the characterisation benches, four faults |
 | `signoff/cdc.toml` | converter core of release 0.2 | comparator and its input stage, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
 | `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, and the kick bench with `kick_settling` and `front_supply` |
-| `signoff/views.toml` | hand-over views of release 0.3 | `cdc_core` again in drc, lvs, pex and lef, the row `model_code`, the Verilog model against the extracted core, and the datasheet held equal to the one just written. `make` runs it last |
+| `signoff/views.toml` | hand-over views of release 0.3 | `cdc_core` again in drc, lvs, pex and lef, the row `model_code`, the Verilog model against the extracted core, and the datasheet held equal to the one just written. `make` runs it after the datasheet |
+| `signoff/vbuf_fc.toml` | folded-cascode VCM buffer of release 0.4 | `vbuf_fc` and `cdc_core` in drc, lvs and pex, the dc, loop and kick benches of `vbuf` from copies of its decks with only the buffer's name changed, declared in `build/benches/vbuf_fc/`, the rows of `vbuf` and the own row `loop_gain_min`, and the fault `fc_compensation_removed` |
+| `signoff/sar_logic.toml` | SAR logic of release 0.4 | the logic cells `ceral_logic_inverter`, `ceral_nand2`, `ceral_nor2`, `ceral_clock_gate`, `ceral_flop` and `ceral_flop_reset`, and `sar_logic`, in drc, lvs and pex, the gates, flop, sequence and energy benches with their own rows, and the faults `sar_bits_swapped` and `flop_reset_open` |
+| `signoff/converter.toml` | converter `cdc` of release 0.4 | `cdc` in drc, lvs, pex and lef, its LEF held by `[[rebuilt]]`, and the conversion bench with the rows `conversion`, `converter_supply` and `reset_excursion` and the recorded area. `make` runs it after the views |
+| `signoff/primitives_sg13g2.toml` | primitives of release 0.4 on SG13G2 | the unit, the array, the pair, the mirrors, the standard gate and the two rings on `ihp-sg13g2`, declared in `build/sg13g2/`, the benches of release 0.1 with the locked row `array_weights`, and the spacing, dummy-ring and guard-ring faults |
 
-The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.3 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason.
+The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.4 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason. The rows of release 0.4 name the issue that builds each item. None of release 0.4 is built yet, so its four configurations end SIGNOFF OPEN.
 
 ## Continuous integration
 

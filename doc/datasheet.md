@@ -237,6 +237,79 @@ These rows of `signoff/pending` stand, so no release is signed off while they do
 
 - `cdc:faults:comparator_double_width`: listed miss, out of reach in three runs: the inp device at twice its width (32 fingers against 16), mean minus and plus 3 sigma of 40 mismatch samples: run 1, -15.86 to -10.49 mV at tt (sigma 0.90 mV); run 2, -12.97 to -7.61 mV at ss and -18.83 to -13.46 mV at ff (sigma 0.89 and 0.90 mV); run 3, -15.73 to -11.06 mV at tt with seed 7 (sigma 0.78 mV); all lie inside spec:offset's 25 mV, which the worst run would fail only with a sigma near 3 mV at ff, over three times the drawn comparator's, so the design is not made weaker to catch it; comparator_double_width_systematic catches the same patch at -13.25, -10.38 and -16.22 mV against 1.25 mV at tt, ss and ff
 - `cdc:faults:bit7_driver_half`: listed miss, out of reach in three runs: the third review's random draw, bit 7's drivers of both arrays at half size (ceral_driver2 for ceral_driver4), passes LVS and every row; run 1, the settle bench on the faulted core, return_excursion 0.239, 0.163 and 0.237 V at tt, ss and ff against 0.197, 0.136 and 0.187 V clean and 0.3 V allowed, and settling 0.054, 0.061 and 0.071 LSB against 0.049, 0.057 and 0.071 LSB clean; run 2, the carry bench, 0 wrong decisions at every corner; run 3, make carry-residue, the 127 to 128 residue at -0.083, -0.085 and -0.085 LSB against -0.009, +0.001 and -0.024 LSB clean, inside the trials' 0.25 LSB; the best figure is return_excursion's 0.239 V at tt, and no row is set to catch it, since each limit is the specification's and the fault leaves the converter within all of them
+- `cdc:faults:lvt_switches_half`: listed miss, out of reach in three runs: the fourth review's random draw, the reset and s2 switches at half width (2 fingers a device for 4, in ceral_tgate_lvt and the core's reset and s2 rows alike), passes LVS and every binding and own row; run 1, the settle bench on the faulted core, settling 0.065, 0.229 and 0.062 LSB at tt, ss and ff against 0.5 allowed, and return_excursion 0.263, 0.175 and 0.269 V against 0.3 V; run 2, the carry bench, 0 wrong decisions at every corner; run 3, the kick bench of signoff/vbuf.toml, error -0.204, -0.517 and -0.165 LSB, which misses only the stretch row kick_settling at ss, and front_supply 2.12, 2.08 and 2.55 uA; the best figure for the entry's row is settling's 0.229 LSB at ss, and no row is set to catch it, since each limit is the specification's and the fault leaves the converter within all of them
+
+### Release 0.4, the folded-cascode buffer (issue 27 draws it, issue 28 puts it on the core)
+
+- `vbuf_fc:drc:vbuf_fc`: release 0.4, issue 27: vbuf_fc is not drawn yet
+- `vbuf_fc:lvs:vbuf_fc`: release 0.4, issue 27: vbuf_fc and xschem/vbuf_fc.sch are not drawn yet
+- `vbuf_fc:pex:vbuf_fc`: release 0.4, issue 27: vbuf_fc and xschem/vbuf_fc.sch are not drawn yet
+- `vbuf_fc:spec:offset`: release 0.4, issue 27: the dc deck that make will write from benches/vbuf_dc.sp for vbuf_fc, and the buffer, are not built yet
+- `vbuf_fc:spec:loop_gain_min`: release 0.4, issue 27: the loop deck that make will write from benches/vbuf_loop.sp for vbuf_fc, and the buffer, are not built yet
+- `vbuf_fc:spec:phase_margin_min`: release 0.4, issue 27: the loop deck that make will write from benches/vbuf_loop.sp for vbuf_fc, and the buffer, are not built yet
+- `vbuf_fc:spec:front_supply`: release 0.4, issue 28: the kick deck that make will write from benches/vbuf_kick.sp for vbuf_fc, and the buffer, are not built yet
+- `vbuf_fc:goals:spec.supply`: release 0.4, issue 27: the buffer's supply is recorded by the dc bench, which waits for vbuf_fc
+- `vbuf_fc:faults:fc_compensation_removed`: release 0.4, issue 27: the patch that removes the compensation capacitor waits for vbuf_fc
+
+### Release 0.4, the SAR logic (issue 29 the cells, issue 30 the schematic and benches, issue 31 the layout)
+
+- `sar_logic:drc:ceral_*`: release 0.4, issue 29: the logic cells (inverter, NAND2, NOR2, clock gate, flip-flops with and without reset) are not drawn yet
+- `sar_logic:lvs:ceral_*`: release 0.4, issue 29: the logic cells and their schematics are not drawn yet
+- `sar_logic:pex:ceral_*`: release 0.4, issue 29: the logic cells and their schematics are not drawn yet
+- `sar_logic:spec:truth_table`: release 0.4, issue 29: the gates' truth-table bench benches/logic_gates.sp is not written yet
+- `sar_logic:spec:setup`: release 0.4, issue 29: the flip-flop bench benches/flop.sp is not written yet
+- `sar_logic:goals:spec.clock_to_output`: release 0.4, issue 29: the clock-to-output delay is recorded by benches/flop.sp, not written yet
+- `sar_logic:drc:sar_logic`: release 0.4, issue 31: sar_logic is not laid out yet
+- `sar_logic:lvs:sar_logic`: release 0.4, issue 30 draws xschem/sar_logic.sch and issue 31 lays out sar_logic
+- `sar_logic:pex:sar_logic`: release 0.4, issue 30 draws xschem/sar_logic.sch and issue 31 lays out sar_logic
+- `sar_logic:spec:sequence`: release 0.4, issue 30: the sequence bench benches/sar_sequence.sp and its vector table are not written yet, and issue 31 runs it on the extracted logic
+- `sar_logic:spec:latency`: release 0.4, issue 30: the sequence bench benches/sar_sequence.sp is not written yet, and issue 31 runs it on the extracted logic
+- `sar_logic:spec:idle_bit_changes`: release 0.4, issue 30: the sequence bench benches/sar_sequence.sp is not written yet, and issue 31 runs it on the extracted logic
+- `sar_logic:spec:logic_energy`: release 0.4, issue 30: the energy bench benches/sar_energy.sp is not written yet, and issue 31 runs it on the extracted logic
+- `sar_logic:spec:logic_idle_current`: release 0.4, issue 30: the energy bench benches/sar_energy.sp is not written yet, and issue 31 runs it on the extracted logic
+- `sar_logic:faults:sar_bits_swapped`: release 0.4, issue 31: the patch that swaps bits 8 and 9 in the generator and schematic waits for sar_logic
+- `sar_logic:faults:flop_reset_open`: release 0.4, issue 31: the patch that opens the first state flip-flop's reset in the layout waits for sar_logic
+
+### Release 0.4, the converter laid out whole (issue 32)
+
+- `converter:drc:cdc`: release 0.4, issue 32: the converter cdc is not laid out yet
+- `converter:lvs:cdc`: release 0.4, issue 32: the converter cdc and xschem/cdc.sch are not drawn yet
+- `converter:pex:cdc`: release 0.4, issue 32: the converter cdc and xschem/cdc.sch are not drawn yet
+- `converter:lef:cdc`: release 0.4, issue 32: lef/cdc.lef is written from the converter's layout, not drawn yet
+- `converter:rebuilt`: release 0.4, issue 32: lef/cdc.lef is written from the converter's layout, not drawn yet
+- `converter:spec:conversion`: release 0.4, issue 32: the conversion bench benches/converter.tcl and the converter are not built yet
+- `converter:spec:converter_supply`: release 0.4, issue 32: the conversion bench benches/converter.tcl and the converter are not built yet
+- `converter:spec:reset_excursion`: release 0.4, issue 32: the conversion bench benches/converter.tcl and the converter are not built yet
+- `converter:goals:spec.converter_area`: release 0.4, issue 32: the converter's area is recorded from its layout, not drawn yet
+
+### Release 0.4, the primitives on SG13G2 (issue 33 the kit split, unit and array, issue 34 the transistor cells)
+
+- `primitives_sg13g2:drc:ceral_mim_unit`: release 0.4, issue 33: the SG13G2 unit is not drawn yet
+- `primitives_sg13g2:lvs:ceral_mim_unit`: release 0.4, issue 33: the SG13G2 unit is not drawn yet
+- `primitives_sg13g2:pex:ceral_mim_unit`: release 0.4, issue 33: the SG13G2 unit is not drawn yet
+- `primitives_sg13g2:drc:ceral_cap_array5`: release 0.4, issue 33: the SG13G2 array is not drawn yet
+- `primitives_sg13g2:lvs:ceral_cap_array5`: release 0.4, issue 33: the SG13G2 array is not drawn yet
+- `primitives_sg13g2:pex:ceral_cap_array5`: release 0.4, issue 33: the SG13G2 array is not drawn yet
+- `primitives_sg13g2:spec:array_weights`: release 0.4, issue 33: the SG13G2 array is not drawn yet
+- `primitives_sg13g2:goals:spec.unit_capacitance`: release 0.4, issue 33: the SG13G2 unit is not drawn yet
+- `primitives_sg13g2:faults:mim_spacing_cut`: release 0.4, issue 33: the spacing-cut patch waits for the SG13G2 array
+- `primitives_sg13g2:faults:missing_dummy_ring`: release 0.4, issue 33: the missing-dummy-ring patch waits for the SG13G2 array
+- `primitives_sg13g2:drc:ceral_pair_n`: release 0.4, issue 34: the SG13G2 pair is not drawn yet
+- `primitives_sg13g2:lvs:ceral_pair_n`: release 0.4, issue 34: the SG13G2 pair is not drawn yet
+- `primitives_sg13g2:pex:ceral_pair_n`: release 0.4, issue 34: the SG13G2 pair is not drawn yet
+- `primitives_sg13g2:drc:ceral_mirror_*`: release 0.4, issue 34: the SG13G2 mirrors are not drawn yet
+- `primitives_sg13g2:lvs:ceral_mirror_*`: release 0.4, issue 34: the SG13G2 mirrors are not drawn yet
+- `primitives_sg13g2:pex:ceral_mirror_*`: release 0.4, issue 34: the SG13G2 mirrors are not drawn yet
+- `primitives_sg13g2:drc:ceral_tgate`: release 0.4, issue 34: the SG13G2 transmission gate is not drawn yet
+- `primitives_sg13g2:lvs:ceral_tgate`: release 0.4, issue 34: the SG13G2 transmission gate is not drawn yet
+- `primitives_sg13g2:pex:ceral_tgate`: release 0.4, issue 34: the SG13G2 transmission gate is not drawn yet
+- `primitives_sg13g2:drc:ceral_*_ring`: release 0.4, issue 34: the SG13G2 guard rings are not drawn yet
+- `primitives_sg13g2:lvs:ceral_*_ring`: release 0.4, issue 34: the SG13G2 guard rings are not drawn yet
+- `primitives_sg13g2:pex:ceral_*_ring`: release 0.4, issue 34: the SG13G2 guard rings are not drawn yet
+- `primitives_sg13g2:goals:spec.tgate_ron`: release 0.4, issue 34: the SG13G2 gate and its deck benches/tgate_ron_sg13g2.sp are not built yet
+- `primitives_sg13g2:goals:spec.mirror_ratio`: release 0.4, issue 34: the SG13G2 mirrors are not drawn yet
+- `primitives_sg13g2:goals:spec.pair_offset`: release 0.4, issue 34: the SG13G2 pair is not drawn yet
+- `primitives_sg13g2:faults:missing_guard_ring`: release 0.4, issue 34: the missing-guard-ring patch waits for the SG13G2 pair
 
 ## Plots
 

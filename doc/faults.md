@@ -1,6 +1,6 @@
 # Faults
 
-Each fault is a patch that `signoff` applies to a copy of the project, whose first lines say that it is a deliberate test bug. The entries stand in `signoff/primitives.toml`, `signoff/cdc.toml` and `signoff/views.toml`.
+Each fault is a patch that `signoff` applies to a copy of the project, whose first lines say that it is a deliberate test bug. The entries stand in `signoff/primitives.toml`, `signoff/cdc.toml`, `signoff/vbuf.toml` and `signoff/views.toml`. The faults of release 0.4 are declared in `signoff/vbuf_fc.toml`, `signoff/sar_logic.toml` and `signoff/primitives_sg13g2.toml`, and their patches stand in `signoff/pending` until the parts that they change are built.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -12,6 +12,7 @@ Each fault is a patch that `signoff` applies to a copy of the project, whose fir
 | one unit removed from the upper MSB group | `tests/faults/msb_unit_removed.patch` sets the upper groups of `layout/cdac.tcl` to 15, 8, 4, 2 and 1 units | `spec:bit_weights`, at 33.3 to 33.4 LSB, and `spec:dnl` |
 | one extra unit in Cs | `tests/faults/cs_extra_unit.patch` sets Cs of `layout/cdac.tcl` to 2 units | `spec:bit_weights`, at 30.8 to 31.5 LSB, and `spec:dnl` |
 | bit 7's drivers of both arrays at half size, the third review's random draw | `tests/faults/bit7_driver_half.patch` puts `ceral_driver2` in place of `ceral_driver4` in the core generator's driver list and in `xschem/cdc_core.sch` | not caught, the entry expects `spec:return_excursion` and is a listed miss |
+| the reset and s2 switches at half width, the fourth review's random draw | `tests/faults/lvt_switches_half.patch` gives `ceral_tgate_lvt` 2 fingers a device in place of 4, and the core generator's `reset` and `s2` switch rows 2 fingers | not caught, the entry expects `spec:settling` and is a listed miss |
 | the buffer's Miller capacitor removed | `tests/faults/vbuf_miller_cap_removed.patch` takes the capacitor out of `ceral::vbuf` and out of `xschem/vbuf.sch`, and leaves the nulling resistor open at `yz` | `spec:phase_margin_min` of `signoff/vbuf.toml`, at -39.1 to -34.3 degrees |
 | a top-plate net opened in the layout | `tests/faults/topx_strap_open.patch` leaves out the met4 strap from the X array's top exit in the core generator | lvs |
 | bits 9 and 8 swapped in the Verilog model's sequencing | `tests/faults/model_bits_swapped.patch` makes `verilog/cdc.v` try bit 8 in the MSB's cycle and the MSB in bit 8's | `spec:model_code` of `signoff/views.toml`, at 230 codes (741 read as 511 at tt) |
@@ -42,3 +43,15 @@ The bit-7 drivers at half size come from the third review, which drew one of fou
 | carry.wrong_decisions | 0 / 0 / 0 | 0 / 0 / 0 | at most 0 |
 
 The fault uses 41 and 44 percent of the excursion's margin at tt and ff, and about a third of the carry residue's. The carries that hold bit 7 move down by about 0.08 LSB. The likely cause is the one that `doc/core.md` gives for unit drivers, a smaller driver that recovers more slowly from the comparator's clock kick. No row is set to catch it, since a limit chosen for this fault is not a design limit.
+
+The reset and s2 switches at half width come from the fourth review's random draw. Both views change, so LVS passes (`signoff run signoff/cdc.toml --only drc,lvs` on a patched copy, 9 of 9 cells). The s2 switch sits in series with Cx while the DAC settles, so the entry expects the settling row. Each figure below is from `signoff sim` on a patched copy outside CI, the settle and carry benches of `signoff/cdc.toml` and the kick bench of `signoff/vbuf.toml`, on the extracted core. The clean figures are from `make signoff` on the same commit.
+
+| run | figure | clean, tt / ss / ff | switches at half width, tt / ss / ff | limit |
+|---|---|---|---|---|
+| 1, settle bench | settle.error_lsb, worst | 0.049 / 0.057 / 0.071 | 0.065 / 0.229 / 0.062 | at most 0.5 |
+| 1, settle bench | settle.rail_excursion_v | 0.197 / 0.136 / 0.187 | 0.263 / 0.175 / 0.269 | at most 0.3 |
+| 2, carry bench | carry.wrong_decisions | 0 / 0 / 0 | 0 / 0 / 0 | at most 0 |
+| 3, kick bench | kick.error_lsb | -0.092 / -0.189 / -0.248 | -0.204 / -0.517 / -0.165 | within 0.5, a stretch row |
+| 3, kick bench | kick.supply_ua | 2.125 / 2.175 / 2.550 | 2.124 / 2.079 / 2.549 | at most 3 |
+
+The worst settling error at ss grows fourfold, to 0.229 LSB for the MSB at the 511 to 512 transition (0.013 LSB there clean), and still uses less than half of the row. The return excursion moves furthest toward its limit, to 90 percent of it at ff. The kick error at ss passes the stretch row's 0.5 LSB, which gates nothing. The fault stays a listed miss, since it leaves the converter within every binding and own row, and no limit or design is changed to catch it.
