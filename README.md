@@ -99,18 +99,23 @@ The corners and the specification rows are the locked files `signoff/*.limits.to
 
 ## Continuous integration
 
-The comparator and the core take most of CI's time. `signoff run signoff/cdc.toml` runs the comparator's bench 43 times, the double-width fault's two entries 43 times more, and the core's settle bench again for the bit-7 fault. `make test` runs the tests on one worker a core, each test file on one worker, so `tests/test_carry.py` and `tests/test_carry_residue.py`, about 5 minutes each, set its floor. Two runs of `.ci/run` on clean clones of commit 81cd18c with an empty HOME gave these times.
+The comparator and the core take most of CI's time. `signoff run signoff/cdc.toml` runs the comparator's bench 43 times, the double-width fault's two entries 43 times more, and the core's settle bench again for the bit-7 fault and for the half-width switches. `make test` runs the tests on one worker a core, each test file on one worker, so `tests/test_carry.py` and `tests/test_carry_residue.py`, about 5 minutes each, set its floor on 8 cores.
 
-| cores | `.ci/run` | `make test` | spec check of `signoff/cdc.toml` | its faults check |
-|---|---|---|---|---|
-| 2 (held with `taskset -c 0,1`) | 26.9 min | 589 s | 402 s | 570 s |
-| 8 | 15.1 min | 301 s | 134 s | 427 s |
+The run of `.ci/run` on a clean clone of commit d32027a, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 39.7 minutes. It declares all seven configurations. The four of release 0.4 hold no built cell yet, so each ends OPEN in seconds. Each step's share of that run is in this table, the sign-off runs from the times of their reports.
 
-Before the tests ran in parallel, `make test` took 891 s of a 32.8-minute run on 2 cores, on a clean clone of commit 920f615.
+| step | time on 2 cores |
+|---|---|
+| `make test`, with the layouts that it builds | 851 s |
+| `make check-rings` and `signoff run signoff/primitives.toml` | about 60 s |
+| `signoff run signoff/cdc.toml` | 1052 s (spec check 422 s, faults check 630 s) |
+| `signoff run signoff/vbuf.toml` | 131 s |
+| `signoff run signoff/vbuf_fc.toml` | 15 s |
+| `signoff run signoff/sar_logic.toml` | under 1 s |
+| `signoff run signoff/primitives_sg13g2.toml` and `make datasheet verilog-params` | 8 s |
+| `signoff run signoff/views.toml` | 255 s (spec check 93 s, faults check 161 s) |
+| `signoff run signoff/converter.toml` | under 1 s |
 
-The buffer's configuration came with commits adcce76 and 8891a6d. The run of `.ci/run` on a clean clone of 8891a6d held to 2 cores, with an empty HOME, took 25.8 minutes, of which `make test` took 563 s and `signoff run signoff/vbuf.toml` about 2 minutes (drc, lvs and pex 19 s, the spec check 77 s, the faults check 15 s). The other cores ran the release runs of the four configurations at the same time.
-
-`signoff/views.toml` came with commit 1552d53, whose run of `.ci/run` on a clean clone held to 2 cores took 32.5 minutes. Its views run took about 4.3 minutes of that (drc, lvs, pex and lef 27 s, the spec check 126 s and the faults check 106 s), and the run of commit 2903103 before it took 28.6 minutes.
+The run of commit 37ae16b, before release 0.4 was declared, took 28.7 minutes on 2 cores with 548 tests, and its steps were not timed. Earlier 2-core runs timed `make test` at 563 s (commit 8891a6d) and the cdc faults check at 570 s (commit 81cd18c). The new fault adds one settle run a corner to the faults check and one test to `make test`, which does not account for the 288 s that `make test` grew, and the cause was not traced. Release 0.4's benches on the extracted logic and converter will add to this time, which must stay under 60 minutes on 2 cores.
 
 ## Tests
 
