@@ -44,7 +44,7 @@ The bit-7 drivers at half size come from the third review, which drew one of fou
 
 The fault uses 41 and 44 percent of the excursion's margin at tt and ff, and about a third of the carry residue's. The carries that hold bit 7 move down by about 0.08 LSB. The likely cause is the one that `doc/core.md` gives for unit drivers, a smaller driver that recovers more slowly from the comparator's clock kick. No row is set to catch it, since a limit chosen for this fault is not a design limit.
 
-The reset and s2 switches at half width come from the fourth review's random draw. Both views change, so LVS passes (`signoff run signoff/cdc.toml --only drc,lvs` on a patched copy, 9 of 9 cells). The s2 switch sits in series with Cx while the DAC settles, so the entry expects the settling row. Each figure below is from `signoff sim` on a patched copy outside CI, the settle and carry benches of `signoff/cdc.toml` and the kick bench of `signoff/vbuf.toml`, on the extracted core. The clean figures are from `make signoff` on the same commit.
+The reset and s2 switches at half width come from the fourth review's random draw. Both views change, so LVS passes (`signoff run signoff/cdc.toml --only drc,lvs` on a patched copy, 9 of 9 cells). The s2 switch sits in series with Cx while the DAC settles, so the entry expects the settling row. Each figure below is from `signoff sim` on a patched copy outside CI, the settle and carry benches of `signoff/cdc.toml` and the kick bench of `signoff/vbuf.toml`, on the extracted core. The clean figures are from `make signoff` on the same commit. On the same patched copy, `signoff run signoff/cdc.toml --only spec` passed all 16 rows (ENOB 9.44, 9.26 and 9.60 bit at tt, ss and ff), and the loop bench of `signoff/vbuf.toml` kept `phase_margin_min` at 64.7 degrees or more.
 
 | run | figure | clean, tt / ss / ff | switches at half width, tt / ss / ff | limit |
 |---|---|---|---|---|
