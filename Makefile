@@ -6,10 +6,12 @@ PYTHON ?= python3
 CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml signoff/vbuf_fc.toml \
 	signoff/sar_logic.toml signoff/primitives_sg13g2.toml
 LATE_CONFIGS = signoff/views.toml signoff/converter.toml
-CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core vbuf
+CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core vbuf vbuf_fc
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
-SCHEMATICS = comparator_stage comparator cdc_core vbuf
+SCHEMATICS = comparator_stage comparator cdc_core vbuf vbuf_fc
+# The kick deck of vbuf_fc is not written yet, and signoff/pending lists the rows that wait for it.
+BUFFER_DECKS = build/benches/vbuf_fc/vbuf_dc.sp build/benches/vbuf_fc/vbuf_loop.sp
 GENERATED = cdac ceral_tgate_lvt ceral_tgate ceral_inverter ceral_driver2 ceral_driver4 ceral_driver8 ceral_driver16
 
 # Cells under the ring check, with --matched where rows need end dummies
@@ -30,9 +32,10 @@ RING_CHECKS = \
 	ceral_driver8: \
 	ceral_driver16: \
 	cdc_core: \
-	vbuf:--matched
+	vbuf:--matched \
+	vbuf_fc:--matched
 
-.PHONY: all setup layouts schematics signoff test check-rings carry-residue vcm-load verilog-params datasheet clean
+.PHONY: all setup layouts schematics signoff test check-rings carry-residue vcm-load vbuf-fc-headroom verilog-params datasheet clean
 
 all: signoff
 
@@ -61,7 +64,8 @@ build/stamp/setup: requirements.txt
 	@touch $@
 
 # Build every layout and netlist
-layouts: schematics $(foreach cell,$(CELLS),build/stamp/$(cell)) build/lef/cdc_core.lef build/netlist/tb_cdc_core.spice
+layouts: schematics $(foreach cell,$(CELLS),build/stamp/$(cell)) build/lef/cdc_core.lef build/netlist/tb_cdc_core.spice \
+	$(BUFFER_DECKS)
 
 build/stamp/%: layout/%.tcl $(wildcard layout/ceral/*.tcl)
 	@mkdir -p build/stamp
@@ -78,6 +82,10 @@ build/lef/cdc_core.lef: build/stamp/cdc_core layout/cdc_core_lef.tcl xschem/cdc_
 		|| { cat build/stamp/cdc_core_lef.log; exit 1; }
 	{ echo '# Abstract of cdc_core, written by make build/lef/cdc_core.lef from build/gds/cdc_core.gds (layout/cdc_core_lef.tcl), do not edit'; \
 		cat build/lef/magic/cdc_core.lef; } > $@
+
+# Write the benches of vbuf_fc from those of vbuf, with only the buffer's name changed
+build/benches/vbuf_fc/%.sp: benches/%.sp benches/buffer_variant.tcl benches/variant.tcl
+	tclsh benches/buffer_variant.tcl $< $@ vbuf_fc
 
 # Netlist the schematics, each with its top level as a .subckt
 schematics: $(foreach cell,$(SCHEMATICS),build/netlist/$(cell).spice)
@@ -153,9 +161,28 @@ endef
 carry-residue: layouts
 	$(call run_variant,residue,carry_residue,carry,carry_residue)
 
-# Measure the load on vcm of the extracted core
+# Measure the load on vcm of the extracted core, its transient and then its conductance at rest
 vcm-load: layouts
 	$(call run_variant,load,vcm_load,power,load)
+	printf '%s\n' '# Conductance run, written by make' 'include = "signoff/cdc.toml"' '' \
+		'[[bench]]' 'name = "conductance"' 'deck = "benches/vcm_conductance.sp"' > build/load/conductance.toml
+	signoff sim build/load/conductance.toml conductance --corner tt,ss,ff -j $(RESIDUE_CORES) \
+		--out build/load/conductance > build/load/conductance.txt || { cat build/load/conductance.txt; exit 1; }
+	cat build/load/conductance.txt
+
+# Print the headroom of vbuf_fc's devices at ss and ff, from its schematic
+# The deck's show tables name the schematic's devices, so it runs with --schematic only.
+vbuf-fc-headroom: layouts
+	@mkdir -p build/headroom
+	printf '%s\n' '# Headroom run, written by make' 'include = "signoff/vbuf_fc.toml"' '' \
+		'[[bench]]' 'name = "headroom"' 'deck = "benches/vbuf_fc_headroom.sp"' > build/headroom/vbuf_fc.toml
+	signoff sim build/headroom/vbuf_fc.toml headroom --schematic --corner ss,ff \
+		--out build/headroom/run > build/headroom/headroom.txt || { cat build/headroom/headroom.txt; exit 1; }
+	cat build/headroom/headroom.txt
+	@for corner in ss ff; do \
+		echo "== $$corner"; \
+		grep -A5 '^ *device' build/headroom/run/spec/headroom/$$corner/run.log || exit 1; \
+	done
 
 # Write the Verilog model's parameters of each corner from the cdc run's sar records
 SAR_RECORDS ?= build/signoff/cdc/spec/sar

@@ -16,6 +16,7 @@ BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 CASES = Path(__file__).resolve().parent / "cases" / "vbuf"
 DC = BENCHES / "vbuf_dc.sp"
+FOLDED_DC = ROOT / "build" / "benches" / "vbuf_fc" / "vbuf_dc.sp"
 FIGURES = ("offset_mv", "supply_ua")
 
 # Bias current of the dc bench, in A
@@ -88,10 +89,11 @@ def test_dc_bench_refuses(case, tmp_path, report):
 
 # Hold the symbol's pins to the schematic's subcircuit
 
-def test_symbol_matches_schematic(report):
-    pins = symbol_pins(ROOT / "xschem" / "vbuf.sym")
-    ports = subcircuit_ports(NETLISTS / "vbuf.spice", "vbuf")
-    report(f"symbol {[name for name, _ in pins]}, subcircuit {ports}")
+@pytest.mark.parametrize("cell", ["vbuf", "vbuf_fc"])
+def test_symbol_matches_schematic(cell, report):
+    pins = symbol_pins(ROOT / "xschem" / f"{cell}.sym")
+    ports = subcircuit_ports(NETLISTS / f"{cell}.spice", cell)
+    report(f"{cell}: symbol {[name for name, _ in pins]}, subcircuit {ports}")
     assert [name for name, _ in pins] == ports == ["vdd", "vss", "ibias", "vin", "fb", "out"]
     assert dict(pins)["out"] == "OUTPUT" and dict(pins)["vin"] == "INPUT" and dict(pins)["ibias"] == "INPUT"
 
@@ -105,6 +107,24 @@ def test_supply_against_mirror_ratios(tmp_path, report):
     expected = BIAS * 1e6 * (1 + (count["tail"] + count["sink"]) / count["reference"])
     measured = run(tmp_path, DC, [NETLISTS / "vbuf.spice"], FIGURES)["supply_ua"]
     report(f"fingers {count}: hand {expected:.3f} uA, dc bench {measured:.3f} uA")
+    assert measured == pytest.approx(expected, rel=0.15)
+
+
+# Compare the folded cascode's supply with the bias times its two mirrors' ratios
+# From vdd flow ibias, the branches that MBP, MBQ and MSINK copy from MREF, and the folding
+# sources and vnc feed that MFX, MFY and MPN copy from MP, which MBP feeds.
+
+def test_folded_supply_against_mirror_ratios(tmp_path, report):
+    found = devices(NETLISTS / "vbuf_fc.spice")
+    prefixes = {"reference": "MREF[", "feed": "MBP[", "cascode_bias": "MBQ[", "sink": "MSINK[",
+                "pmos_reference": "MP[", "fold_x": "MFX[", "fold_y": "MFY[", "vnc_feed": "MPN["}
+    count = {role: sum(device["name"].startswith(prefix) for device in found) for role, prefix in prefixes.items()}
+    assert all(count.values()), f"a device group is missing from vbuf_fc: {count}"
+    feed = BIAS * count["feed"] / count["reference"]
+    expected = 1e6 * (BIAS * (1 + (count["feed"] + count["cascode_bias"] + count["sink"]) / count["reference"])
+                      + feed * (count["fold_x"] + count["fold_y"] + count["vnc_feed"]) / count["pmos_reference"])
+    measured = run(tmp_path, FOLDED_DC, [NETLISTS / "vbuf_fc.spice"], FIGURES)["supply_ua"]
+    report(f"vbuf_fc fingers {count}: hand {expected:.3f} uA, dc bench {measured:.3f} uA")
     assert measured == pytest.approx(expected, rel=0.15)
 
 

@@ -81,3 +81,45 @@ def test_missing_netlist(variant, tmp_path, report):
     with pytest.raises(spice.SpiceError) as refusal:
         spice.run(variant, spice.cells(tmp_path, tmp_path / "absent.spice"), "tt", FIGURES)
     report(f"absent: {str(refusal.value)[:100]}")
+
+
+# Compare the conductance bench with the real part of an AC admittance at ff
+# At 10 mHz the core's 16 pF add under 1 pS, so the real part is the conductance alone.
+
+CONDUCTANCE = ROOT / "benches" / "vcm_conductance.sp"
+ADMITTANCE = """* Admittance of the core at rest on vcm, s1 high
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vref vref 0 {vdd}
+Vhigh high 0 {vdd}
+Vcm vcm 0 dc 0.9 ac 1
+Xcore vdd vss vref vcm cxp cxn high 0 0 0 0 0 0 0 0 0 0 0 0 outp outn cdc_core
+Cpp cxp vss 1p
+Cpn cxn vss 1p
+Cx cxp cxn 6p
+.option rshunt=1e12
+.control
+ac lin 1 0.01 0.01
+let admittance_ns = -real(i(vcm)) * 1e9
+echo admittance_ns = $&admittance_ns
+.endc
+.end
+"""
+
+
+def test_conductance_against_admittance(tmp_path, report):
+    figures = spice.run(CONDUCTANCE, CORE, "ff", ("conductance_s1_closed_ns", "current_s1_closed_na",
+                                                  "conductance_s1_open_ns"))
+    deck = tmp_path / "admittance.sp"
+    deck.write_text(ADMITTANCE)
+    admittance = spice.run(deck, CORE, "ff", ("admittance_ns",))["admittance_ns"]
+    report(f"ff: dc bench {figures['conductance_s1_closed_ns']:.3f} nS at {figures['current_s1_closed_na']:.1f} nA, "
+           f"AC admittance {admittance:.3f} nS; s1 open {figures['conductance_s1_open_ns']:.4f} nS")
+    assert figures["conductance_s1_closed_ns"] == pytest.approx(admittance, rel=0.05)
+    assert figures["conductance_s1_closed_ns"] > 10 * figures["conductance_s1_open_ns"]
+
+
+def test_conductance_missing_netlist(tmp_path, report):
+    with pytest.raises(spice.SpiceError) as refusal:
+        spice.run(CONDUCTANCE, spice.cells(tmp_path, tmp_path / "absent.spice"), "ff", ("conductance_s1_closed_ns",))
+    report(f"absent: {str(refusal.value)[:100]}")
