@@ -11,8 +11,9 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
 10.8 um. Findings U1 to U8 come from the plan's third round, which added release 0.3 (the views of the core,
 the VCM buffer) and the comparator's systematic-offset row. Findings V1 to V5 come from the fourth round,
 which added release 0.4 (the folded-cascode buffer, the SAR logic and its cells, the converter ``cdc`` laid
-out whole, and the primitives on SG13G2). None of release 0.4 is built yet, so each V row names the test or
-run that will cover it and says that it is not built. The last column names what covers each.
+out whole, and the primitives on SG13G2). Of release 0.4 only the folded-cascode buffer is built, so each
+other V row names the test or run that will cover it and says that it is not built. The last column names
+what covers each.
 
 .. list-table::
    :header-rows: 1
@@ -347,9 +348,10 @@ run that will cover it and says that it is not built. The last column names what
      - ``vbuf_fc`` is a two-stage op-amp, a folded-cascode first stage and a common-source output stage,
        sized from the measured load at every corner with no current target beyond its rows. Its fault
        removes the compensation capacitor and must fail ``phase_margin_min``, which passes clean.
-     - Not built yet. The loop and kick benches on the schematic at ss and ff before layout, then the rows
-       ``loop_gain_min``, ``phase_margin_min`` and ``front_supply`` and the fault ``fc_compensation_removed``
-       of ``signoff/vbuf_fc.toml``, each standing in ``signoff/pending`` until it is built.
+     - The loop and kick benches on the schematic at ss and ff before layout (``doc/vbuf_fc.md``), and the
+       rows ``loop_gain_min`` (110.5 dB or more) and ``phase_margin_min`` (68.9 degrees or more) and the
+       fault ``fc_compensation_removed`` of ``signoff/vbuf_fc.toml``, met and caught on the extracted buffer.
+       ``front_supply`` on the extracted core is not run yet and stands in ``signoff/pending``.
    * - V3
      - One static flip-flop of 0.5 um devices takes 0.067 pJ a clock period at ff, 85 C and 1.98 V. Thirty
        of them clocked through all 61 periods of a conversion take 123 pJ, 0.62 uA at 10 kS/s, and with the
@@ -380,5 +382,7 @@ run that will cover it and says that it is not built. The last column names what
      - The shared decks probe only the buffer's ports, and the headroom figure is dropped. The buffer's note
        gives each device's V_DS and saturation voltage at the two extreme corners from
        ``signoff sim --schematic``, and a device out of saturation shows in ``loop_gain_min``.
-     - Not built yet. ``signoff/vbuf_fc.toml`` runs the benches of ``vbuf`` from decks that differ only in
-       the buffer's name, and ``signoff/vbuf.toml`` keeps its own decks and runs.
+     - ``signoff/vbuf_fc.toml`` runs the dc and loop benches of ``vbuf`` from decks that differ only in the
+       buffer's name (``tests/test_buffer_variant.py`` holds them to ``vbuf``'s), and ``signoff/vbuf.toml``
+       keeps its own decks and runs. ``make vbuf-fc-headroom`` prints each device's V_DS and saturation
+       voltage at ss and ff, which ``doc/vbuf_fc.md`` records. The kick deck is not written yet.

@@ -223,6 +223,30 @@ Each block's shortest bench was run once outside CI at the four crossings of the
 | vbuf loop | phase_margin_deg | fast with high R and C (ff, 1.98 V, 85 C) | 71 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf kick | error_lsb | fast with high R and C (ff, 1.98 V, 85 C) | -0.305 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf kick | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 2.584 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean minus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.94 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean plus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | 5.17 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 1.698 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | slow and hot (ss, 1.62 V, 85 C, high R and C) | 112.1 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | unity_khz | slow and hot (ss, 1.62 V, 85 C, high R and C) | 96.1 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | phase_margin_deg | slow and hot (ss, 1.62 V, 85 C, high R and C) | 79.7 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean minus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -4.91 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean plus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 5.15 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 1.712 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 110.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | unity_khz | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 111.5 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | phase_margin_deg | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 68.7 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean minus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | -4.73 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean plus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | 4.83 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 1.672 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | slow with low R and C (ss, 1.62 V, -40 C) | 114 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | unity_khz | slow with low R and C (ss, 1.62 V, -40 C) | 161.2 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | phase_margin_deg | slow with low R and C (ss, 1.62 V, -40 C) | 72.4 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean minus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | -5.32 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | offset_mv mean plus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | 5.62 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc dc | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 1.729 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | fast with high R and C (ff, 1.98 V, 85 C) | 110.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | unity_khz | fast with high R and C (ff, 1.98 V, 85 C) | 95.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | phase_margin_deg | fast with high R and C (ff, 1.98 V, 85 C) | 77.9 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 
 ## Open items and listed misses
 
@@ -241,15 +265,7 @@ These rows of `signoff/pending` stand, so no release is signed off while they do
 
 ### Release 0.4, the folded-cascode buffer (issue 27 draws it, issue 28 puts it on the core)
 
-- `vbuf_fc:drc:vbuf_fc`: release 0.4, issue 27: vbuf_fc is not drawn yet
-- `vbuf_fc:lvs:vbuf_fc`: release 0.4, issue 27: vbuf_fc and xschem/vbuf_fc.sch are not drawn yet
-- `vbuf_fc:pex:vbuf_fc`: release 0.4, issue 27: vbuf_fc and xschem/vbuf_fc.sch are not drawn yet
-- `vbuf_fc:spec:offset`: release 0.4, issue 27: the dc deck that make will write from benches/vbuf_dc.sp for vbuf_fc, and the buffer, are not built yet
-- `vbuf_fc:spec:loop_gain_min`: release 0.4, issue 27: the loop deck that make will write from benches/vbuf_loop.sp for vbuf_fc, and the buffer, are not built yet
-- `vbuf_fc:spec:phase_margin_min`: release 0.4, issue 27: the loop deck that make will write from benches/vbuf_loop.sp for vbuf_fc, and the buffer, are not built yet
-- `vbuf_fc:spec:front_supply`: release 0.4, issue 28: the kick deck that make will write from benches/vbuf_kick.sp for vbuf_fc, and the buffer, are not built yet
-- `vbuf_fc:goals:spec.supply`: release 0.4, issue 27: the buffer's supply is recorded by the dc bench, which waits for vbuf_fc
-- `vbuf_fc:faults:fc_compensation_removed`: release 0.4, issue 27: the patch that removes the compensation capacitor waits for vbuf_fc
+- `vbuf_fc:spec:front_supply`: release 0.4, issue 28: the kick deck that make will write from benches/vbuf_kick.sp for vbuf_fc is not written yet, so the buffer has not run on the extracted core
 
 ### Release 0.4, the SAR logic (issue 29 the cells, issue 30 the schematic and benches, issue 31 the layout)
 

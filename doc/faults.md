@@ -1,6 +1,6 @@
 # Faults
 
-Each fault is a patch that `signoff` applies to a copy of the project, whose first lines say that it is a deliberate test bug. The entries stand in `signoff/primitives.toml`, `signoff/cdc.toml`, `signoff/vbuf.toml` and `signoff/views.toml`. The faults of release 0.4 are declared in `signoff/vbuf_fc.toml`, `signoff/sar_logic.toml` and `signoff/primitives_sg13g2.toml`, and their patches stand in `signoff/pending` until the parts that they change are built.
+Each fault is a patch that `signoff` applies to a copy of the project, whose first lines say that it is a deliberate test bug. The entries stand in `signoff/primitives.toml`, `signoff/cdc.toml`, `signoff/vbuf.toml`, `signoff/vbuf_fc.toml` and `signoff/views.toml`. The other faults of release 0.4 are declared in `signoff/sar_logic.toml` and `signoff/primitives_sg13g2.toml`, and their patches stand in `signoff/pending` until the parts that they change are built.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -14,6 +14,7 @@ Each fault is a patch that `signoff` applies to a copy of the project, whose fir
 | bit 7's drivers of both arrays at half size, the third review's random draw | `tests/faults/bit7_driver_half.patch` puts `ceral_driver2` in place of `ceral_driver4` in the core generator's driver list and in `xschem/cdc_core.sch` | not caught, the entry expects `spec:return_excursion` and is a listed miss |
 | the reset and s2 switches at half width, the fourth review's random draw | `tests/faults/lvt_switches_half.patch` gives `ceral_tgate_lvt` 2 fingers a device in place of 4, and the core generator's `reset` and `s2` switch rows 2 fingers | not caught, the entry expects `spec:settling` and is a listed miss |
 | the buffer's Miller capacitor removed | `tests/faults/vbuf_miller_cap_removed.patch` takes the capacitor out of `ceral::vbuf` and out of `xschem/vbuf.sch`, and leaves the nulling resistor open at `yz` | `spec:phase_margin_min` of `signoff/vbuf.toml`, at -39.1 to -34.3 degrees |
+| the folded-cascode buffer's Miller capacitor removed | `tests/faults/vbuf_fc_compensation_removed.patch` takes the capacitor out of `ceral::vbuf_fc` and out of `xschem/vbuf_fc.sch`, and leaves the nulling resistor open at `yz` | `spec:phase_margin_min` of `signoff/vbuf_fc.toml`, at -101.5 to -91.6 degrees |
 | a top-plate net opened in the layout | `tests/faults/topx_strap_open.patch` leaves out the met4 strap from the X array's top exit in the core generator | lvs |
 | bits 9 and 8 swapped in the Verilog model's sequencing | `tests/faults/model_bits_swapped.patch` makes `verilog/cdc.v` try bit 8 in the MSB's cycle and the MSB in bit 8's | `spec:model_code` of `signoff/views.toml`, at 230 codes (741 read as 511 at tt) |
 | one figure of the committed datasheet changed | `tests/faults/datasheet_figure_changed.patch` changes the core's area in `doc/datasheet.md` by 1 um2 | the rebuilt item of `signoff/views.toml` |

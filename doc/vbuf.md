@@ -135,7 +135,7 @@ No crossing missed a row. The kick error is largest fast and hot at the low supp
 | capacitance_s1_closed_pf | charge of a 10 mV step over 1 us with s1 closed, less that of the microsecond before | 16.1 | 18.5 | 14.2 |
 | capacitance_s1_open_pf | the same with s1 open | 0.078 | 0.079 | 0.078 |
 
-These are from `make vcm-load` on the extracted core. The peaks are the two top plates' dipole through the two reset gates, which their own capacitance supplies, and the net charge is what the buffer must return. At ff the off devices push a steady 174 nA into `vcm` through the whole sampling phase, which the output stage must sink with margin. With s1 closed, `vcm` sees both top plates through the reset gates, 2 (31 + 31/32) Cu, which is 16.0, 18.1 and 14.1 pF for the extracted units of 250.97, 283.21 and 220.90 fF. `tests/test_vcm_load.py` compares the schematic's figure at tt, 15.36 pF, with the same sum of the kit's unit (15.33 pF).
+These are from `make vcm-load` on the extracted core. The peaks are the two top plates' dipole through the two reset gates, which their own capacitance supplies, and the net charge is what the buffer must return. At ff the off devices push a steady 174 nA into `vcm` through the whole sampling phase, which the output stage must sink with margin. With s1 closed, `vcm` sees both top plates through the reset gates, 2 (31 + 31/32) Cu, which is 16.0, 18.1 and 14.1 pF for the extracted units of 250.97, 283.21 and 220.90 fF. `tests/test_vcm_load.py` compares the schematic's figure at tt, 15.36 pF, with the same sum of the kit's unit (15.33 pF). `make vcm-load` then measures the conductance of the core at rest on `vcm` with `benches/vcm_conductance.sp`, and `doc/vbuf_fc.md` gives those figures, from which the folded-cascode buffer was sized.
 
 ## Hand sizing
 
