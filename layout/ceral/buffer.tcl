@@ -122,9 +122,34 @@ proc ceral::buffer_miller {spans x y side} {
     return [list $strap_y $m4_y]
 }
 
+# Place the Miller capacitor right of a channel column, from just under the resistor
+
+proc ceral::place_miller {spans column_edge index side} {
+    variable buffer_cap_gap
+    set cap_x [ceral::snap_up [expr {[ceral::column_x $column_edge $index right] + $buffer_cap_gap}]]
+    lassign [dict get $spans "yz right"] _ yz_low _
+    set cap_y [ceral::snap_up [expr {$yz_low - 1.0}]]
+    lassign [ceral::buffer_miller $spans $cap_x $cap_y $side] bottom_y top_y
+    if {$bottom_y < $cap_y + 0.5 || $top_y > $cap_y + $side - 0.5} {
+        ceral::fail "the Miller capacitor's straps miss its plates"
+    }
+}
+
+# Label a buffer's ports in the subcircuit's order, then its inner nets
+
+proc ceral::label_buffer {spans inner} {
+    set index 1
+    foreach {net side} {vdd left vss left ibias left vin left fb right out right} {
+        ceral::column_label $spans $net $side $index
+        incr index
+    }
+    foreach {net side} $inner {
+        ceral::column_label $spans $net $side
+    }
+}
+
 proc ceral::vbuf {name outdir} {
     variable buffer_sizes
-    variable buffer_cap_gap
     variable channel_margin
     ceral::check_cell_name $name
     ceral::new_cell $name
@@ -141,24 +166,8 @@ proc ceral::vbuf {name outdir} {
     set column_edge [expr {$edge + $channel_margin}]
     set spans [ceral::route_channels $lines $columns $column_edge]
 
-    # Place the Miller capacitor right of the channel, from just under the resistor
-    set side [dict get $buffer_sizes miller]
-    set cap_x [ceral::snap_up [expr {[ceral::column_x $column_edge 6 right] + $buffer_cap_gap}]]
-    lassign [dict get $spans "yz right"] _ yz_low _
-    set cap_y [ceral::snap_up [expr {$yz_low - 1.0}]]
-    lassign [ceral::buffer_miller $spans $cap_x $cap_y $side] bottom_y top_y
-    if {$bottom_y < $cap_y + 0.5 || $top_y > $cap_y + $side - 0.5} {
-        ceral::fail "the Miller capacitor's straps miss its plates"
-    }
-
-    # Label the ports in the subcircuit's order
-    set index 1
-    foreach {net side} {vdd left vss left ibias left vin left fb right out right} {
-        ceral::column_label $spans $net $side $index
-        incr index
-    }
-    foreach {net side} {tail left x left y right yz right} {
-        ceral::column_label $spans $net $side
-    }
+    # Place the Miller capacitor and label the nets
+    ceral::place_miller $spans $column_edge 6 [dict get $buffer_sizes miller]
+    ceral::label_buffer $spans {tail left x left y right yz right}
     ceral::write_gds $name $outdir
 }

@@ -104,7 +104,6 @@ proc ceral::folded_rows {} {
 
 proc ceral::vbuf_fc {name outdir} {
     variable folded_sizes
-    variable buffer_cap_gap
     variable channel_margin
     ceral::check_cell_name $name
     ceral::new_cell $name
@@ -122,24 +121,10 @@ proc ceral::vbuf_fc {name outdir} {
     set column_edge [expr {$edge + $channel_margin}]
     set spans [ceral::route_channels $lines $columns $column_edge]
 
-    # Place the Miller capacitor right of the channel, from just under the resistor
-    set side [dict get $folded_sizes miller]
-    set cap_x [ceral::snap_up [expr {[ceral::column_x $column_edge 11 right] + $buffer_cap_gap}]]
-    lassign [dict get $spans "yz right"] _ yz_low _
-    set cap_y [ceral::snap_up [expr {$yz_low - 1.0}]]
-    lassign [ceral::buffer_miller $spans $cap_x $cap_y $side] bottom_y top_y
-    if {$bottom_y < $cap_y + 0.5 || $top_y > $cap_y + $side - 0.5} {
-        ceral::fail "the Miller capacitor's straps miss its plates"
-    }
-
-    # Label the ports in the subcircuit's order
-    set index 1
-    foreach {net side} {vdd left vss left ibias left vin left fb right out right} {
-        ceral::column_label $spans $net $side $index
-        incr index
-    }
-    foreach {net side} {tail left fx left cx left x left fy right cy right y right vnc right vp right vpc right yz right} {
-        ceral::column_label $spans $net $side
+    # Place the Miller capacitor and label the nets
+    ceral::place_miller $spans $column_edge 11 [dict get $folded_sizes miller]
+    ceral::label_buffer $spans {
+        tail left fx left cx left x left fy right cy right y right vnc right vp right vpc right yz right
     }
     ceral::write_gds $name $outdir
 }
