@@ -85,12 +85,12 @@ These runs were made with `signoff sim --schematic` on netlists written by hand 
 | 3 | folding sources at 75 nA and the `vnc` feed at 25 nA | -3.5 to 3.8 | margin 59.9 degrees at ff, 1.70 uA |
 | 4 | cascode mirror at L = 2 um | -4.0 to 4.3 | margin 63.7 degrees at ff |
 | 5 | folding strip at L = 4 um, 96 um wide in place of 140 | -4.3 to 4.8 | |
-| 6 | `vnc` from two gates in series | -4.6 to 5.7 | MMX at ss from 85 to 138 mV of V_DS, MCX at ff 149 mV |
+| 6 | `vnc` from two gates in series | -4.6 to 5.7 | MMX at ss from 85 to 138 mV of V_DS, MCX at ff 149 mV, loop gain 110.6 dB and margin 63.9 degrees at ff, kick -0.08, -0.17 and -0.15 LSB |
 | 7 | after the first layout run, the folding strip at W = 2.2 um for met1 spacing, and Cc from 24 to 28 um | | extracted margin at ff from 57.8 to 68.9 degrees, kick at ss from -0.18 to -0.24 LSB on the schematic |
 
-### The schematic before layout
+### The final schematic
 
-The loop bench and a kick deck written by `benches/buffer_variant.tcl` into `build/`, on `xschem/vbuf_fc.sch` and the core's schematic, with `signoff sim --schematic`:
+The loop and kick runs of steps 1 to 6 came before any layout, and step 6 met every row at tt, ss and ff. After step 7, the loop bench and a kick deck written by `benches/buffer_variant.tcl` into `build/`, on `xschem/vbuf_fc.sch` and the core's schematic, with `signoff sim --schematic`, gave these:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
