@@ -156,7 +156,12 @@ def margin_from_overshoot(overshoot):
     if not 0 < overshoot < 1:
         raise AssertionError(f"overshoot {overshoot} gives no second-order damping")
     logarithm = math.log(overshoot)
-    damping = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return margin_from_damping(-logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2))
+
+
+# Give the margin of a two-pole loop whose closed loop has this damping
+
+def margin_from_damping(damping):
     return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
 
 
@@ -195,6 +200,8 @@ def second_order_step(time, natural, damping):
 
 
 def fitted_damping(path):
+    if not Path(path).read_text().strip():
+        raise AssertionError(f"{path} is empty")
     record = np.loadtxt(path, ndmin=2)
     if record.shape[1] != 2 or len(record) < 100:
         raise AssertionError(f"{path} holds no step record")
@@ -204,10 +211,6 @@ def fitted_damping(path):
                                       bounds=((1e3, 0.05), (1e8, 20)))
     residue = float(np.sqrt(np.mean((second_order_step(time, natural, damping) - rise) ** 2)))
     return natural, damping, residue
-
-
-def margin_from_damping(damping):
-    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
 
 
 @pytest.mark.parametrize("cell", BUFFERS)
