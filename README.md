@@ -103,21 +103,21 @@ The corners and the specification rows are the locked files `signoff/*.limits.to
 
 The comparator and the core take most of CI's time. `signoff run signoff/cdc.toml` runs the comparator's bench 43 times, the double-width fault's two entries 43 times more, and the core's settle bench again for the bit-7 fault and for the half-width switches. `make test` runs the tests on one worker a core, each test file on one worker, so `tests/test_carry.py` and `tests/test_carry_residue.py`, about 5 minutes each, set its floor on 8 cores.
 
-The run of `.ci/run` on a clean clone of commit d32027a, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 39.7 minutes. It declares all seven configurations. The four of release 0.4 hold no built cell yet, so each ends OPEN in seconds. Each step's share of that run is in this table, the sign-off runs from the times of their reports.
+The run of `.ci/run` on a clean clone of commit 3f77913, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 43.0 minutes. It declares all seven configurations, and of release 0.4 only `vbuf_fc` is built, so the other three end OPEN in seconds. Each step's share of that run is in this table, `make test` from pytest's own time and the sign-off runs from the times of the checks in their reports.
 
 | step | time on 2 cores |
 |---|---|
-| `make test`, with the layouts that it builds | 851 s |
-| `make check-rings` and `signoff run signoff/primitives.toml` | about 60 s |
-| `signoff run signoff/cdc.toml` | 1052 s (spec check 422 s, faults check 630 s) |
-| `signoff run signoff/vbuf.toml` | 131 s |
-| `signoff run signoff/vbuf_fc.toml` | 15 s |
+| `make test`, pytest alone, 571 passed and 3 listed misses | 893 s |
+| `signoff run signoff/primitives.toml` | 70 s |
+| `signoff run signoff/cdc.toml` | 1164 s (spec check 435 s, faults check 685 s) |
+| `signoff run signoff/vbuf.toml` | 179 s |
+| `signoff run signoff/vbuf_fc.toml` | 98 s (spec check 45 s, faults check 29 s) |
 | `signoff run signoff/sar_logic.toml` | under 1 s |
-| `signoff run signoff/primitives_sg13g2.toml` and `make datasheet verilog-params` | 8 s |
-| `signoff run signoff/views.toml` | 255 s (spec check 93 s, faults check 161 s) |
+| `signoff run signoff/primitives_sg13g2.toml` | 7 s |
+| `signoff run signoff/views.toml` | 278 s (spec check 103 s, faults check 155 s) |
 | `signoff run signoff/converter.toml` | under 1 s |
 
-The run of commit 37ae16b, before release 0.4 was declared, took 28.7 minutes on 2 cores with 548 tests, and its steps were not timed. Earlier 2-core runs timed `make test` at 563 s (commit 8891a6d) and the cdc faults check at 570 s (commit 81cd18c). The new fault adds one settle run a corner to the faults check and one test to `make test`, which does not account for the 288 s that `make test` grew, and the cause was not traced. Release 0.4's benches on the extracted logic and converter will add to this time, which must stay under 60 minutes on 2 cores.
+The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. The run of commit 37ae16b, before release 0.4 was declared, took 28.7 minutes on 2 cores with 548 tests, and its steps were not timed. Earlier 2-core runs timed `make test` at 563 s (commit 8891a6d) and the cdc faults check at 570 s (commit 81cd18c). The half-width switch fault of commit d32027a added one settle run a corner to the faults check and one test to `make test`, which did not account for the 288 s that `make test` grew then, and the cause was not traced. Release 0.4's benches on the extracted logic and converter will add to this time, which must stay under 60 minutes on 2 cores.
 
 ## Tests
 
