@@ -10,8 +10,7 @@ CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring n
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
 SCHEMATICS = comparator_stage comparator cdc_core vbuf vbuf_fc
-# The kick deck of vbuf_fc is not written yet, and signoff/pending lists the rows that wait for it.
-BUFFER_DECKS = build/benches/vbuf_fc/vbuf_dc.sp build/benches/vbuf_fc/vbuf_loop.sp
+BUFFER_DECKS = build/benches/vbuf_fc/vbuf_dc.sp build/benches/vbuf_fc/vbuf_loop.sp build/benches/vbuf_fc/vbuf_kick.sp
 GENERATED = cdac ceral_tgate_lvt ceral_tgate ceral_inverter ceral_driver2 ceral_driver4 ceral_driver8 ceral_driver16
 
 # Cells under the ring check, with --matched where rows need end dummies

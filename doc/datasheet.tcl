@@ -1,6 +1,6 @@
 # Datasheet generator
 #
-# Writes the converter's datasheet from what the sign-off runs of primitives, cdc and vbuf left in
+# Writes the converter's datasheet from what the sign-off runs of primitives, cdc, vbuf and vbuf_fc left in
 # build/signoff/NAME/spec/, with its plot tables and gnuplot's SVG files. Usage:
 #     tclsh doc/datasheet.tcl ROOT OUTPUT
 # ROOT holds signoff/, build/signoff/ and doc/crossings.csv, and OUTPUT receives datasheet.md and
@@ -10,7 +10,8 @@
 
 package require csv
 
-set configurations {primitives cdc vbuf}
+set configurations {primitives cdc vbuf vbuf_fc}
+set buffers {vbuf vbuf_fc}
 set corners {tt ss ff}
 set conversion_rate 10e3
 set plotted_offset plus_25mv
@@ -306,13 +307,23 @@ set corner_text [lmap block [dict get $corner_table cdc] {
 lappend out "| corners signed off | [join $corner_text {, }] |"
 lappend out "| sensor Cx between cxp and cxn | 0 to 6 pF |" "| stray from each sensor pin to vss | at most 1 pF |"
 lappend out "| vref | on vdd, decoupled by at least 10 nF to vss near the pins, which holds the 7.2 pC of an MSB step (4 pF at 1.8 V) to under 1 mV |"
-lappend out "| vcm | 0.9 V from \`vbuf\`, a follower of a 0.9 V reference with 100 nA into \`ibias\`, or from a source that sinks the reset switches' leakage |" ""
+lappend out "| vcm | 0.9 V from \`vbuf\` or \`vbuf_fc\`, a follower of a 0.9 V reference with 100 nA into \`ibias\`, or from a source that sinks the reset switches' leakage |" ""
 
 lappend out "## Timing of one conversion at 10 kS/s" "" "| phase | duration | note |" "|---|---|---|"
 lappend out "| sampling | 5 us | s1 high, the MSB cleared first and the other bits 1 us later |"
 lappend out "| non-overlap | 50 ns | s1 and s2 never high together |"
 lappend out "| bit cycle | 1 us each, 10 in all | the bit is tried, the DAC settles for 0.5 us, the clock is high from 0.5 to 0.75 us, and the decision is kept at 0.95 us |"
 lappend out "| idle | 84.95 us | drivers static, comparator reset |" ""
+
+# Give a row's three corner cells, or its area, or what stands for it
+proc corner_cells {measured pending_text} {
+    if {[dict exists $measured pending]} {
+        return "$pending_text | |"
+    } elseif {[dict exists $measured area]} {
+        return "[cell $measured area] | |"
+    }
+    return "[cell $measured tt] | [cell $measured ss] | [cell $measured ff]"
+}
 
 # Print every row with its limit and figures
 proc row_table {name kinds} {
@@ -326,13 +337,8 @@ proc row_table {name kinds} {
         set measured [row_values $name $row]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set about [expr {[dict exists $row about] ? [dict get $row about] : ""}]
-        if {[dict exists $measured pending]} {
-            lappend lines "| [dict get $row name] | $about | [limit $row] | not measured: [dict get $measured pending] | | | $unit |"
-        } elseif {[dict exists $measured area]} {
-            lappend lines "| [dict get $row name] | $about | [limit $row] | [cell $measured area] | | | $unit |"
-        } else {
-            lappend lines "| [dict get $row name] | $about | [limit $row] | [cell $measured tt] | [cell $measured ss] | [cell $measured ff] | $unit |"
-        }
+        set pending_text [expr {[dict exists $measured pending] ? "not measured: [dict get $measured pending]" : ""}]
+        lappend lines "| [dict get $row name] | $about | [limit $row] | [corner_cells $measured $pending_text] | $unit |"
     }
     return $lines
 }
@@ -378,10 +384,59 @@ lappend out ""
 set area [row_values cdc [dict create name area]]
 lappend out "## Area" "" "The core's bounding box is [cell $area area] um2. The picture is rendered by \`doc/layout_picture.py\` from the signed-off GDS." "" "!\[Layout of cdc_core\](datasheet/cdc_core.png)" ""
 
-# Give the buffer's section
-lappend out "## VCM buffer" ""
-lappend out "The buffer \`vbuf\` drives \`vcm\` as a unity-gain follower, with \`fb\` tied to \`out\`. The kick bench runs it on the extracted core, and its row front_supply counts the core's current too. Its design note is \`doc/vbuf.md\`." ""
-lappend out {*}[row_table vbuf {binding own stretch}] ""
+# Give the buffers' section
+lappend out "## VCM buffers" ""
+lappend out "Two buffers can drive \`vcm\` as a unity-gain follower, with \`fb\` tied to \`out\`. \`vbuf\` is a two-stage Miller op-amp with a simple pair and mirror load, and \`vbuf_fc\` puts a folded cascode before the same kind of output stage. The kick bench runs each on the extracted core, and the row front_supply counts the core's current too. Their design notes are \`doc/vbuf.md\` and \`doc/vbuf_fc.md\`, and the second says which buffer the converter takes." ""
+
+# Compare the buffers, each from its own run
+# Each row must be measured or pending in both runs, with one unit.
+lappend out "### The two buffers side by side" ""
+set header "| figure | unit |"
+set rule "|---|---|"
+foreach buffer $buffers {
+    foreach corner $corners {
+        append header " $buffer $corner |"
+        append rule "---|"
+    }
+}
+lappend out $header $rule
+foreach {key text} {
+    supply "current of the buffer and its bias"
+    front_supply "current of core, buffer and bias"
+    loop_gain "loop gain, the worse of s1 high and low"
+    phase_margin_high "phase margin, s1 high"
+    phase_margin_low "phase margin, s1 low"
+    unity "unity-gain frequency, the lower of s1 high and low"
+    kick_settling "kick error at the end of sampling"
+    offset "offset, mean less and plus 3 sigma of 40 samples"
+    area "area"
+} {
+    set units {}
+    set line ""
+    foreach buffer $buffers {
+        set found {}
+        foreach row [dict get $rows $buffer] {
+            if {[dict get $row name] eq $key} {
+                set found $row
+            }
+        }
+        if {$found eq ""} {
+            fail "signoff/$buffer.toml has no row $key to compare"
+        }
+        lappend units [expr {[dict exists $found unit] ? [dict get $found unit] : ""}]
+        append line " [corner_cells [row_values $buffer $found] {not measured}] |"
+    }
+    if {[lindex $units 0] ne [lindex $units 1]} {
+        fail "the row $key is in units '[join $units {' and '}]' in the runs of [join $buffers { and }]"
+    }
+    lappend out "| $text | [lindex $units 0] |$line"
+}
+lappend out ""
+
+# Give each buffer's rows
+foreach buffer $buffers {
+    lappend out "### Rows of $buffer" "" {*}[row_table $buffer {binding own stretch}] ""
+}
 
 # Give the crossings that were run
 set crossings [split [string trim [read_text [file join $root doc crossings.csv]]] \n]

@@ -350,8 +350,9 @@ what covers each.
        removes the compensation capacitor and must fail ``phase_margin_min``, which passes clean.
      - The loop and kick benches on the schematic at ss and ff before layout (``doc/vbuf_fc.md``), and the
        rows ``loop_gain_min`` (110.5 dB or more) and ``phase_margin_min`` (68.9 degrees or more) and the
-       fault ``fc_compensation_removed`` of ``signoff/vbuf_fc.toml``, met and caught on the extracted buffer.
-       ``front_supply`` on the extracted core is not run yet and stands in ``signoff/pending``.
+       fault ``fc_compensation_removed`` of ``signoff/vbuf_fc.toml``, met and caught on the extracted buffer,
+       and ``front_supply`` (2.757 uA or less) on the extracted core. The converter takes ``vbuf``, which
+       meets every row with 0.18 to 0.21 uA less (``doc/vbuf_fc.md``).
    * - V3
      - One static flip-flop of 0.5 um devices takes 0.067 pJ a clock period at ff, 85 C and 1.98 V. Thirty
        of them clocked through all 61 periods of a conversion take 123 pJ, 0.62 uA at 10 kS/s, and with the
@@ -385,4 +386,4 @@ what covers each.
      - ``signoff/vbuf_fc.toml`` runs the dc and loop benches of ``vbuf`` from decks that differ only in the
        buffer's name (``tests/test_buffer_variant.py`` holds them to ``vbuf``'s), and ``signoff/vbuf.toml``
        keeps its own decks and runs. ``make vbuf-fc-headroom`` prints each device's V_DS and saturation
-       voltage at ss and ff, which ``doc/vbuf_fc.md`` records. The kick deck is not written yet.
+       voltage at ss and ff, which ``doc/vbuf_fc.md`` records. The kick deck is written the same way.

@@ -32,7 +32,7 @@ def test_renames_each_instance(tmp_path, report):
 
 # Hold the decks that make wrote to vbuf's
 
-@pytest.mark.parametrize("bench", ["vbuf_dc", "vbuf_loop"])
+@pytest.mark.parametrize("bench", ["vbuf_dc", "vbuf_loop", "vbuf_kick"])
 def test_made_decks_differ_only_in_the_buffer(bench, report):
     source = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     written = (ROOT / "build" / "benches" / "vbuf_fc" / f"{bench}.sp").read_text().splitlines()

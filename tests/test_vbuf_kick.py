@@ -66,13 +66,30 @@ def test_bench_refuses(case, tmp_path, report):
     report(f"{case}: refused, {str(refused.value)[:120]}")
 
 
-# Compare the code through the buffer with the ideal source's
+# Compare the code through each buffer with the ideal source's
+# The conversion bench does not hold a buffer, so each sensor's ideal code is run once.
+
+DECKS = {"vbuf": KICK, "vbuf_fc": ROOT / "build" / "benches" / "vbuf_fc" / "vbuf_kick.sp"}
+
+
+@pytest.fixture(scope="module")
+def ideal_codes(tmp_path_factory):
+    codes = {}
+
+    def code(cx):
+        if cx not in codes:
+            folder = tmp_path_factory.mktemp(f"convert_{cx}")
+            codes[cx] = run(folder, CONVERT, [NETLISTS / "cdc_core.spice"], ("code",), cx)["code"]
+        return codes[cx]
+    return code
+
 
 @pytest.mark.parametrize("cx", ["6p", "3p"])
-def test_code_against_ideal_source(cx, tmp_path, report):
-    report(f"running the kick bench and the conversion bench at {cx} on the schematics")
-    kick = run(tmp_path / "kick", KICK, [NETLISTS / "vbuf.spice", NETLISTS / "cdc_core.spice"], FIGURES, cx)
-    ideal = run(tmp_path / "convert", CONVERT, [NETLISTS / "cdc_core.spice"], ("code",), cx)
-    report(f"{cx}: kick bench code {kick['code']:.0f} with error {kick['error_lsb']:.3f} LSB, "
-           f"conversion bench {ideal['code']:.0f}")
-    assert kick["code"] == ideal["code"]
+@pytest.mark.parametrize("buffer", sorted(DECKS))
+def test_code_against_ideal_source(buffer, cx, ideal_codes, tmp_path, report):
+    report(f"running the kick bench of {buffer} and the conversion bench at {cx} on the schematics")
+    kick = run(tmp_path, DECKS[buffer], [NETLISTS / f"{buffer}.spice", NETLISTS / "cdc_core.spice"], FIGURES, cx)
+    ideal = ideal_codes(cx)
+    report(f"{buffer} at {cx}: kick bench code {kick['code']:.0f} with error {kick['error_lsb']:.3f} LSB, "
+           f"conversion bench {ideal:.0f}")
+    assert kick["code"] == ideal

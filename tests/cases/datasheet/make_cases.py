@@ -1,6 +1,6 @@
 # Datasheet case generator
 #
-# Writes a small project tree into root/ for tests/test_datasheet.py: the three configurations
+# Writes a small project tree into root/ for tests/test_datasheet.py: the four configurations
 # with a few rows each, their runs' tables, the sar bench's tables, the crossings and the pending
 # list. The runs' tables stand in root/runs/, which the test renames to build/, because git ignores
 # every folder named build. Run it again whenever this file changes: tests/test_datasheet.py checks
@@ -50,6 +50,55 @@ def spec(name, figure, unit, about, **limits):
 SUPPLY_UA = {"tt": 0.6, "ss": 0.5, "ff": 1.0}
 ENOB = {"tt": 9.4, "ss": 9.2, "ff": 9.6}
 
+# Give both buffers the compared rows, unequal by buffer and corner so that a swap shows
+# vbuf_fc's kick_settling is left pending, so that the comparison prints a row not measured.
+BUFFER_ROWS = {
+    "loop_gain": ("loop.gain_db", "dB", {"min": 60, "stretch": True}),
+    "kick_settling": ("kick.error_lsb", "LSB", {"min": -0.5, "max": 0.5, "stretch": True}),
+    "offset": ("dc.offset_mv", "mV", {"min": -10, "max": 10, "samples": 40}),
+    "supply": ("dc.supply_ua", "uA", {"stretch": True}),
+    "front_supply": ("kick.supply_ua", "uA", {"max": 3}),
+    "phase_margin_high": ("loop.phase_margin_high_deg", "deg", {"stretch": True}),
+    "phase_margin_low": ("loop.phase_margin_low_deg", "deg", {"stretch": True}),
+    "unity": ("loop.unity_khz", "kHz", {"stretch": True}),
+    "area": ("CELL.area_um2", "um2", {"stretch": True}),
+}
+LOCKED_BUFFER_ROWS = ("loop_gain", "kick_settling")
+BUFFER_BASE = {"vbuf": 10.0, "vbuf_fc": 20.0}
+CORNER_STEP = {"tt": 0.1, "ss": 0.2, "ff": 0.3}
+ROW_STEP = {name: 0.01 * index for index, name in enumerate(BUFFER_ROWS)}
+BUFFER_PENDING = {"vbuf_fc": ["kick_settling"]}
+
+
+def buffer_value(buffer, row, corner):
+    return round(BUFFER_BASE[buffer] + CORNER_STEP[corner] + ROW_STEP[row], 4)
+
+
+def buffer_files(buffer):
+    made = {}
+    limits = f'# Case {buffer}\nkind = "analog"\nkit = "sky130"\n' + CORNERS
+    own = f'# Case {buffer}\ninclude = "signoff/{buffer}.limits.toml"\n'
+    rows = ["row,where,value,unit,netlist"]
+    for name, (figure, unit, limit) in BUFFER_ROWS.items():
+        block = spec(name, figure.replace("CELL", buffer), unit, f"case {name}", **limit)
+        if name in LOCKED_BUFFER_ROWS:
+            limits += block
+        else:
+            own += block
+        if name in BUFFER_PENDING.get(buffer, []):
+            continue
+        if name == "area":
+            rows.append(f"area,the bounding box of {buffer},{buffer_value(buffer, name, 'tt')},um2,layout")
+        elif name == "offset":
+            for sign in (-1, 1):
+                rows.append(f'offset,"tt, 3sigma of 40 samples",{sign * buffer_value(buffer, name, "tt")},mV,layout')
+        else:
+            rows += [f"{name},{corner},{buffer_value(buffer, name, corner)},{unit},layout" for corner in CORNER_STEP]
+    made[f"signoff/{buffer}.limits.toml"] = limits
+    made[f"signoff/{buffer}.toml"] = own
+    made[f"runs/signoff/{buffer}/spec/values.csv"] = "\n".join(rows) + "\n"
+    return made
+
 
 def files():
     made = {}
@@ -67,12 +116,11 @@ def files():
         + spec("decision_time", "comparator.decision_ns", "ns", "decision time", max=100)
         + spec("comparator_noise", "comparator.noise_uv", "uV", "input-referred noise", max=310)
         + '\n[[fault]]\nname = "case"\npatch = "none.patch"\nneeds = [\n    "build/a",\n]\n')
-    made["signoff/vbuf.limits.toml"] = ('# Case buffer\nkind = "analog"\nkit = "sky130"\n' + CORNERS
-        + spec("loop_gain", "loop.gain_db", "dB", "loop gain", min=60, stretch=True))
-    made["signoff/vbuf.toml"] = '# Case buffer\ninclude = "signoff/vbuf.limits.toml"\n'
+    made.update(buffer_files("vbuf"))
+    made.update(buffer_files("vbuf_fc"))
     made["signoff/pending"] = ("# Open items: one row each, with its reason\n\n# Case rows\n"
                                "cdc:faults:case                listed miss: a case fault\n"
-                               "vbuf:spec:run                  the buffer is not drawn yet\n")
+                               "vbuf_fc:spec:kick_settling     the kick deck is not written yet\n")
     made["runs/signoff/primitives/spec/values.csv"] = (
         "row,where,value,unit,netlist\n" + "".join(f"array_weights,{c},0.002,units,layout\n" for c in ("tt", "ss", "ff")))
     rows = ["row,where,value,unit,netlist"]
@@ -88,7 +136,7 @@ def files():
         rows.append(f"decision_time,{corner},5.07147,ns,layout")
         rows.append(f"comparator_noise,{corner},119.858,uV,layout")
     made["runs/signoff/cdc/spec/values.csv"] = "\n".join(rows) + "\n"
-    for name in ("primitives", "cdc", "vbuf"):
+    for name in ("primitives", "cdc", "vbuf", "vbuf_fc"):
         made[f"runs/signoff/{name}/report.json"] = '{"version": "1.6c", "name": "%s"}\n' % name
     for corner in ("tt", "ss", "ff"):
         made[f"runs/signoff/cdc/spec/sar/{corner}/linearity_plus_25mv.txt"] = "".join(

@@ -1,4 +1,4 @@
-# Case buffer
+# Case vbuf
 kind = "analog"
 kit = "sky130"
 
@@ -30,4 +30,13 @@ figure = "loop.gain_db"
 min = 60
 stretch = true
 unit = "dB"
-about = "loop gain"
+about = "case loop_gain"
+
+[[spec]]
+name = "kick_settling"
+figure = "kick.error_lsb"
+min = -0.5
+max = 0.5
+stretch = true
+unit = "LSB"
+about = "case kick_settling"

@@ -53,7 +53,7 @@ These serve single steps.
 
 ## Results
 
-The datasheet `doc/datasheet.md` holds every row with its limit and its figure at tt, ss and ff, the energy per conversion, the crossings and the open items, and `signoff/views.toml` holds it equal to the one that `make` writes. It names its run by the configurations and the version of `signoff`. These are the binding rows' worst figures from that datasheet.
+The datasheet `doc/datasheet.md` holds every row with its limit and its figure at tt, ss and ff, the energy per conversion, the two VCM buffers side by side, the crossings and the open items, and `signoff/views.toml` holds it equal to the one that `make` writes. It names its run by the configurations and the version of `signoff`. These are the binding rows' worst figures from that datasheet.
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
@@ -65,9 +65,10 @@ The datasheet `doc/datasheet.md` holds every row with its limit and its figure a
 | area | at most 80000 um2 | 73426 um2 | |
 | carry | at most 0 decisions | 0 | every corner |
 | settling | at most 0.5 LSB | 0.07059 LSB | ff |
-| buffer offset (own row), 3 sigma of 40 samples | -10 to 10 mV | -3.798 to 5.43 mV | tt |
-| buffer phase_margin_min (own row) | at least 45 deg | 62.95 deg | ff |
-| front_supply, core, buffer and bias (own row) | at most 3 uA | 2.55 uA | ff |
+| `vbuf` offset (own row), 3 sigma of 40 samples | -10 to 10 mV | -3.798 to 5.43 mV | tt |
+| `vbuf` phase_margin_min (own row) | at least 45 deg | 62.95 deg | ff |
+| front_supply, core, `vbuf` and bias (own row) | at most 3 uA | 2.55 uA | ff |
+| front_supply, core, `vbuf_fc` and bias (own row) | at most 3 uA | 2.757 uA | ff |
 
 The design notes of each block are in `doc/`.
 
@@ -80,7 +81,7 @@ The design notes of each block are in `doc/`.
 | `doc/sar.md` | the sar bench and the converter study |
 | `doc/verilog.md` | the behavioural Verilog model and the views configuration |
 | `doc/vbuf.md` | the VCM buffer, its sizing, its dc, loop and kick benches on the core, their second routes and crossings, and its load on `vcm` |
-| `doc/vbuf_fc.md` | the folded-cascode VCM buffer, its load, hand sizing and sizing runs, its headroom, its dc and loop figures, their second routes and crossings |
+| `doc/vbuf_fc.md` | the folded-cascode VCM buffer, its load, hand sizing and sizing runs, its headroom, its dc, loop and kick figures, their second routes and crossings, and which buffer the converter takes |
 | `doc/faults.md` | the planted faults and the listed misses |
 | `doc/hand_analysis.md`, `doc/design_review.rst` | the hand analysis and the review of the plan |
 
@@ -90,14 +91,14 @@ The design notes of each block are in `doc/`.
 |---|---|---|
 | `signoff/primitives.toml` | primitives of release 0.1 | the nine cells, the array and unit benches, the characterisation benches, four faults |
 | `signoff/cdc.toml` | converter core of release 0.2 | comparator and its input stage, converter array, `cdc_core` and its benches and faults, and the release 0.3 views of the core |
-| `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, and the kick bench with `kick_settling` and `front_supply` |
+| `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, the kick bench with `kick_settling` and `front_supply`, and the recorded rows that the datasheet compares with `vbuf_fc` (both phase margins, the unity-gain frequency and the area) |
 | `signoff/views.toml` | hand-over views of release 0.3 | `cdc_core` again in drc, lvs, pex and lef, the row `model_code`, the Verilog model against the extracted core, and the datasheet held equal to the one just written. `make` runs it after the datasheet |
-| `signoff/vbuf_fc.toml` | folded-cascode VCM buffer of release 0.4 | `vbuf_fc` and `cdc_core` in drc, lvs and pex, the dc, loop and kick benches of `vbuf` from copies of its decks with only the buffer's name changed, which `make` writes into `build/benches/vbuf_fc/` (the kick deck not yet), the rows of `vbuf` and the own row `loop_gain_min`, and the fault `fc_compensation_removed` |
+| `signoff/vbuf_fc.toml` | folded-cascode VCM buffer of release 0.4 | `vbuf_fc` and `cdc_core` in drc, lvs and pex, the dc, loop and kick benches of `vbuf` from copies of its decks with only the buffer's name changed, which `make` writes into `build/benches/vbuf_fc/`, the rows of `vbuf` and the own row `loop_gain_min`, and the fault `fc_compensation_removed` |
 | `signoff/sar_logic.toml` | SAR logic of release 0.4 | the logic cells `ceral_logic_inverter`, `ceral_nand2`, `ceral_nor2`, `ceral_clock_gate`, `ceral_flop` and `ceral_flop_reset`, and `sar_logic`, in drc, lvs and pex, the gates, flop, sequence and energy benches with their own rows, and the faults `sar_bits_swapped` and `flop_reset_open` |
 | `signoff/converter.toml` | converter `cdc` of release 0.4 | `cdc` in drc, lvs, pex and lef, its LEF held by `[[rebuilt]]`, and the conversion bench with the rows `conversion`, `converter_supply` and `reset_excursion` and the recorded area. `make` runs it after the views |
 | `signoff/primitives_sg13g2.toml` | primitives of release 0.4 on SG13G2 | the unit, the array, the pair, the mirrors, the standard gate and the two rings on `ihp-sg13g2`, declared in `build/sg13g2/`, the benches of release 0.1 with the locked row `array_weights`, and the spacing, dummy-ring and guard-ring faults |
 
-The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.4 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason. The rows of release 0.4 name the issue that builds each item. Of release 0.4 only `vbuf_fc` is drawn, and its kick deck is not written yet, so its four configurations end SIGNOFF OPEN.
+The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.4 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason. The rows of release 0.4 name the issue that builds each item. Of release 0.4 only `vbuf_fc` is drawn, and `signoff/vbuf_fc.toml` passes, so the other three configurations of release 0.4 end SIGNOFF OPEN.
 
 ## Continuous integration
 
@@ -142,10 +143,10 @@ The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. T
 | `tests/test_views.py` | the symbol's pins, their order and directions against the subcircuit and the committed LEF, a swapped, a missing and a turned pin planted in each view from `tests/cases/views/`, and a garbled or missing view, each of which must fail |
 | `tests/test_tb_cdc_core.py` | the netlisted test bench at tt at 0.7 and 5.3 pF against `benches/convert.sp` on the same core, and a bench without its array or without its printed code, each of which must fail |
 | `tests/test_verilog.py` | the model's codes at nine sensor values at tt, ss and ff against `analysis/cdc_model.py` with the same weights, from the records of one named run in `tests/cases/verilog/`, the sequencing's timing read from a VCD, each misuse just past its limit and none just inside or on a clean conversion, the parameter generator's refusals, a missing parameter or header, a garbled sensor line, and Verilator's lint |
-| `tests/test_datasheet.py` | the datasheet generator on the small tree of `tests/cases/datasheet/` (the expected lines, the same datasheet twice, the figure of merit at each corner against a hand calculation from the current, supply and ENOB), and a missing table, a missing row, a garbled value, an unknown corner, a missing picture, crossing record or version and a short linearity table, each of which must fail |
+| `tests/test_datasheet.py` | the datasheet generator on the small tree of `tests/cases/datasheet/` (the expected lines, the same datasheet twice, the figure of merit at each corner against a hand calculation from the current, supply and ENOB, the two buffers' table cell by cell against figures planted unequal by buffer and corner), a buffer row missing from either run, a unit that differs in either run, and a missing table, a missing row, a garbled value, an unknown corner, a missing picture, crossing record or version and a short linearity table, each of which must fail |
 | `tests/test_vbuf.py` | the buffer's dc bench on stand-ins 5 mV above and below their input (its sense and scale), a garbled, a wrong and a missing netlist, each of which must fail, each buffer's symbol against its schematic's ports, each buffer's supply against the bias times the mirror ratios, and `vbuf`'s offset sigma over 40 samples against Pelgrom's law from the release 0.1 pair and PMOS mirror |
 | `tests/test_vbuf_loop.py` | the loop bench on planted two-pole loops of 45.69 and 44.75 degrees from `tests/cases/vbuf_loop/`, a loop that never reaches 0 dB, a garbled and a missing stand-in, each of which must fail, and on the schematics of both buffers the gain against an open-loop sweep, the margin against a step's overshoot and against a second-order fit to the whole step, and the unity-gain frequency against gm1/(2 pi Cc). The fit is checked on planted steps and refuses an empty or garbled record. `vbuf_fc`'s overshoot case is a listed miss, since its step does not overshoot |
-| `tests/test_vbuf_kick.py` | the kick bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (against the hand LSB and the sum of the currents), a core that keeps or drops every trial (1023 and 0), a garbled and a missing stand-in, each of which must fail, and the code through the buffer against the conversion bench with the ideal source at 6 and 3 pF |
+| `tests/test_vbuf_kick.py` | the kick bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (against the hand LSB and the sum of the currents), a core that keeps or drops every trial (1023 and 0), a garbled and a missing stand-in, each of which must fail, and the code through each buffer, `vbuf` and `vbuf_fc`, against the conversion bench with the ideal source at 6 and 3 pF |
 | `tests/test_vcm_load.py` | the load variant of the power bench: its copy of the power bench's circuit, the capacitance with s1 closed on the schematic at tt against both arrays by hand, and the generator's refusals and a missing netlist. The conductance bench at ff against an AC admittance, and a missing netlist |
 | `tests/test_buffer_variant.py` | the writer of `vbuf_fc`'s decks: a stand-in deck with two buffers, the decks that `make` wrote against `vbuf`'s, and a deck without a buffer, one with `vbuf` inside an instance line, a missing deck and a bad cell name, each of which must fail |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |

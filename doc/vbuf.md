@@ -1,6 +1,6 @@
 # VCM buffer
 
-The buffer `vbuf` drives `vcm` of the core from a 0.9 V reference at its input `vin` that draws no current. VREF stays on `vdd`, because a Miller op-amp within the 3 uA budget can't return the 4 pF times VREF that a bit cycle draws within the 0.5 us before a decision. It is a two-stage Miller op-amp with a nulling resistor, and you use it as a unity-gain follower with `fb` tied to `out` outside the cell, so that a loop probe can break the loop there.
+The buffer `vbuf` drives `vcm` of the core from a 0.9 V reference at its input `vin` that draws no current. VREF stays on `vdd`, because a Miller op-amp within the 3 uA budget can't return the 4 pF times VREF that a bit cycle draws within the 0.5 us before a decision. It is a two-stage Miller op-amp with a nulling resistor, and you use it as a unity-gain follower with `fb` tied to `out` outside the cell, so that a loop probe can break the loop there. It is the buffer that the converter takes, since it meets every row with less current than the folded-cascode `vbuf_fc` (`doc/vbuf_fc.md`, "Which buffer the converter takes").
 
 ## Ports
 

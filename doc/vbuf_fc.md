@@ -1,6 +1,6 @@
 # Folded-cascode VCM buffer
 
-The buffer `vbuf_fc` does the job of `vbuf` (`doc/vbuf.md`). It drives `vcm` of the core from a 0.9 V reference at `vin`, and you use it as a unity-gain follower with `fb` tied to `out` outside the cell. Its first stage is a folded cascode: an NMOS input pair folded into PMOS cascodes, and an NMOS low-voltage cascode mirror that turns it single-ended. A PMOS common-source stage drives `out`, compensated by a Miller capacitor with a nulling resistor back to the first stage's output `y`. The folded cascode gives the loop 110 dB or more at every corner, where `vbuf` has 75 to 77 dB. It draws 1.70 uA at tt, beside `vbuf`'s 1.51 uA.
+The buffer `vbuf_fc` does the job of `vbuf` (`doc/vbuf.md`). It drives `vcm` of the core from a 0.9 V reference at `vin`, and you use it as a unity-gain follower with `fb` tied to `out` outside the cell. Its first stage is a folded cascode: an NMOS input pair folded into PMOS cascodes, and an NMOS low-voltage cascode mirror that turns it single-ended. A PMOS common-source stage drives `out`, compensated by a Miller capacitor with a nulling resistor back to the first stage's output `y`. The folded cascode gives the loop 110 dB or more at every corner, where `vbuf` has 75 to 77 dB. It draws 1.70 uA at tt, beside `vbuf`'s 1.51 uA, and with the core 2.32 to 2.76 uA against the 3 uA of `front_supply`. The converter takes `vbuf`, for the reasons in "Which buffer the converter takes" below.
 
 ## Ports
 
@@ -102,7 +102,7 @@ The loop and kick runs of steps 1 to 6 came before any layout, and step 6 met ev
 | kick supply_ua | 2.319 | 2.196 | 2.679 |
 | kick code at 6 pF | 868 | 765 | 993 |
 
-The kick rows on the extracted core are not run in CI yet. The kick deck is not written by `make`, and `signoff/pending` holds `front_supply` open for it.
+The kick figures on the extracted buffer and core are in "Kick on the core" below.
 
 ### Headroom
 
@@ -159,15 +159,55 @@ The tests run the benches on the schematics at tt and check each figure another 
 
 The step of `vbuf_fc` does not overshoot at tt, since its margin there is about 80 degrees, so the overshoot route of `vbuf` has no damping to read. That case stays in `tests/test_vbuf_loop.py` as a listed miss, and the fit reads the damping above 1 as well. The fit gives `vbuf` 73.2 degrees against the probe's 72.4, and it finds the damping of planted second-order steps at 0.5 and 1.5 exactly. `tests/test_buffer_variant.py` holds each written deck to its `vbuf` deck, line for line but the renamed instances.
 
+## Kick on the core
+
+The kick bench of `vbuf` (`doc/vbuf.md`, "The buffer on the core"), written for `vbuf_fc` into `build/benches/vbuf_fc/vbuf_kick.sp`, runs two conversions at Cx = 6 pF with the buffer on the core's `vcm`. Figures from `signoff run signoff/vbuf_fc.toml` on the extracted buffer and core:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| error_lsb | -0.180 | -0.241 | -0.366 | within 0.5, stretch (`kick_settling`) |
+| supply_ua | 2.322 | 2.351 | 2.757 | at most 3, own (`front_supply`) |
+
+The extracted buffer leaves 0.004 to 0.18 LSB more error than its schematic (the final schematic above), most at ff. There the error rests on the resistor corner. The nulling resistor is the only resistor in the buffer and the core, and the extraction adds no wire resistance. The kick bench at ff (1.98 V, 85 C) with the R and C corners taken apart, from `signoff sim` on the extracted cells and the copy of the configuration that the crossings below use, gave these:
+
+| R | C | code at 6 pF | error_lsb |
+|---|---|---|---|
+| low | low (the ff corner) | 943 | -0.366 |
+| low | high | 735 | -0.302 |
+| high | low | 943 | -0.174 |
+| high | high | 735 | -0.077 |
+
+The high resistor takes 0.19 to 0.23 LSB off the error, and the high capacitor 0.06 to 0.10 LSB. The worst, -0.366 LSB, uses 73 percent of the stretch row.
+
+### Second route
+
+`tests/test_vbuf_kick.py` runs the kick deck of each buffer at tt on the schematics at 6 and 3 pF, and holds its code to the conversion bench's with the ideal source. `vbuf_fc` gives 868 and 467, the ideal codes, with errors of -0.117 and -0.078 LSB. The bench's own arithmetic is tested on the stand-ins of `vbuf` (`doc/vbuf.md`), since the deck differs from `vbuf`'s only in the buffer's name.
+
 ## Corner crossings
 
-The dc and loop benches were run once outside CI at the four crossings, with `signoff sim` on the extracted buffer and core and a copy of the configuration in `build/` that adds them as corners. The figures are in `doc/crossings.csv`.
+The dc, loop and kick benches were run once outside CI at the four crossings, with `signoff sim` on the extracted buffer and core and a copy of the configuration in `build/` that adds them as corners. The figures are in `doc/crossings.csv`.
 
-| crossing | offset_mv, mean minus and plus 3 sigma of 40 samples | supply_ua | gain_db | unity_khz | phase_margin_deg |
-|---|---|---|---|---|---|
-| slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.94 to 5.17 | 1.698 | 112.1 | 96.1 | 79.7 |
-| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -4.91 to 5.15 | 1.712 | 110.3 | 111.5 | 68.7 |
-| slow with low R and C (ss, 1.62 V, -40 C) | -4.73 to 4.83 | 1.672 | 114.0 | 161.2 | 72.4 |
-| fast with high R and C (ff, 1.98 V, 85 C) | -5.32 to 5.62 | 1.729 | 110.3 | 95.3 | 77.9 |
+| crossing | offset_mv, mean minus and plus 3 sigma of 40 samples | supply_ua | gain_db | unity_khz | phase_margin_deg | error_lsb | kick supply_ua |
+|---|---|---|---|---|---|---|---|
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.94 to 5.17 | 1.698 | 112.1 | 96.1 | 79.7 | -0.088 | 2.297 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -4.91 to 5.15 | 1.712 | 110.3 | 111.5 | 68.7 | -0.158 | 2.446 |
+| slow with low R and C (ss, 1.62 V, -40 C) | -4.73 to 4.83 | 1.672 | 114.0 | 161.2 | 72.4 | -0.187 | 2.229 |
+| fast with high R and C (ff, 1.98 V, 85 C) | -5.32 to 5.62 | 1.729 | 110.3 | 95.3 | 77.9 | -0.077 | 2.794 |
 
-No crossing missed a row. The kick bench was not run at the crossings.
+No crossing missed a row. The highest current is 2.794 uA, fast and hot at the high supply, 0.206 uA under `front_supply`.
+
+## Which buffer the converter takes
+
+By the plan's rule ("Release 0.4", "The converter"), the converter takes the buffer that meets every binding and own row with the lower current. The locked rows of both buffers are stretch rows, so the rows that decide are each buffer's own: `offset`, `phase_margin_min` and `front_supply`, and `loop_gain_min` for `vbuf_fc`. Both buffers meet all of them, and drc, lvs and pex pass on both. These figures are from `signoff run signoff/vbuf.toml` and `signoff run signoff/vbuf_fc.toml` on the extracted cells:
+
+| figure | vbuf tt | vbuf ss | vbuf ff | vbuf_fc tt | vbuf_fc ss | vbuf_fc ff |
+|---|---|---|---|---|---|---|
+| buffer and bias (uA) | 1.507 | 1.495 | 1.519 | 1.704 | 1.672 | 1.729 |
+| core, buffer and bias, `front_supply` (uA) | 2.125 | 2.175 | 2.550 | 2.322 | 2.351 | 2.757 |
+| loop gain (dB) | 77.1 | 76.8 | 74.7 | 113.1 | 113.8 | 110.5 |
+| phase margin, s1 high (deg) | 69.6 | 78.8 | 63.0 | 75.5 | 82.9 | 68.9 |
+| kick error (LSB) | -0.092 | -0.189 | -0.248 | -0.180 | -0.241 | -0.366 |
+
+The converter takes `vbuf`. With the core it draws 0.20 uA less at tt, 0.18 uA less at ss and 0.21 uA less at ff. `vbuf` also meets the stretch rows, with 74.7 dB of loop gain and 63.0 degrees of margin at its worst, so the folded cascode's 36 dB more gain buys no row. Both keep the offset within 5.5 mV at 3 sigma, against the row's 10 mV. At ff the converter's 3 uA row leaves the SAR logic 0.45 uA beside `vbuf` and the core, against 0.24 uA beside `vbuf_fc`, and the design review's finding V3 puts thirty flip-flops clocked without gating at 0.62 uA. `vbuf` is also half the area, and its kick error is smaller at every corner.
+
+`vbuf_fc` stays in the library, signed off by its own configuration, for a use whose load needs more gain than the core's.
