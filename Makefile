@@ -6,10 +6,11 @@ PYTHON ?= python3
 CONFIGS = signoff/primitives.toml signoff/cdc.toml signoff/vbuf.toml signoff/vbuf_fc.toml \
 	signoff/sar_logic.toml signoff/primitives_sg13g2.toml
 LATE_CONFIGS = signoff/views.toml signoff/converter.toml
-CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core vbuf vbuf_fc
+CELLS = mim_unit cap_array5 pair_n mirror_n mirror_p tgate tgate_lvt ptap_ring nwell_ring comparator comparator_stage cdac inverter cdc_core vbuf vbuf_fc logic
 XSCHEM ?= xschem
 XSCHEMRC = xschem/xschemrc
-SCHEMATICS = comparator_stage comparator cdc_core vbuf vbuf_fc
+SCHEMATICS = comparator_stage comparator cdc_core vbuf vbuf_fc \
+	ceral_logic_inverter ceral_nand2 ceral_nor2 ceral_clock_gate ceral_flop ceral_flop_reset
 BUFFER_DECKS = build/benches/vbuf_fc/vbuf_dc.sp build/benches/vbuf_fc/vbuf_loop.sp build/benches/vbuf_fc/vbuf_kick.sp
 GENERATED = cdac ceral_tgate_lvt ceral_tgate ceral_inverter ceral_driver2 ceral_driver4 ceral_driver8 ceral_driver16
 
@@ -32,7 +33,14 @@ RING_CHECKS = \
 	ceral_driver16: \
 	cdc_core: \
 	vbuf:--matched \
-	vbuf_fc:--matched
+	vbuf_fc:--matched \
+	ceral_logic_inverter: \
+	ceral_nand2: \
+	ceral_nor2: \
+	ceral_clock_gate: \
+	ceral_flop: \
+	ceral_flop_reset: \
+	ceral_logic_row:
 
 .PHONY: all setup layouts schematics signoff test check-rings carry-residue vcm-load vbuf-fc-headroom verilog-params datasheet clean
 

@@ -360,10 +360,13 @@ what covers each.
      - high
      - Own rows on the logic, at most 50 pJ a conversion and 0.1 uA in idle at every corner, met by gating
        the clock of every flip-flop that can't change. pfets at least 0.25 um, nfets from 0.15 um.
-     - Not built yet. The rows ``logic_energy`` and ``logic_idle_current`` of ``signoff/sar_logic.toml`` at
-       tt, ss and ff, a test of the energy against a hand count of clocked periods times switched capacitance
-       times VDD squared, and the row ``converter_supply`` of ``signoff/converter.toml`` at ff, each standing
-       in ``signoff/pending`` until it is built.
+     - The logic cells' generator refuses a pfet under 0.25 um (``tests/test_logic_generators.py``), and
+       ``signoff/sar_logic.toml`` records each flip-flop's switched capacitance, 32.7 fF a period at ff with
+       d held, 0.128 pJ (``doc/logic.md``). Not built yet: the rows ``logic_energy`` and
+       ``logic_idle_current`` of ``signoff/sar_logic.toml`` at tt, ss and ff, a test of the energy against
+       a hand count of clocked periods times switched capacitance times VDD squared, and the row
+       ``converter_supply`` of ``signoff/converter.toml`` at ff, each standing in ``signoff/pending`` until
+       it is built.
    * - V4
      - Thirty flip-flops (844 devices) simulate at 4.2 s of CPU a microsecond with the clock running. Three
        sensor values at three corners over two 100 us periods take at least 99 CPU minutes for the logic

@@ -104,7 +104,7 @@ proc ceral::draw_row {x0 y0 device width length gates regions tracks top_net bot
         dict set track_y $net $ty
         incr index
     }
-    if {$track_count > 0 && $span / $track_count < [ceral::track_pitch]} {
+    if {$track_count > 0 && $span / $track_count < [ceral::track_pitch] - 1e-9} {
         ceral::fail "width $width um is too narrow for $track_count met1 tracks"
     }
 

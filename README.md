@@ -24,8 +24,12 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | cdc_core | `ceral::cdc_core` | `layout/cdc_core.tcl` | the converter core laid out whole from the cells above and `xschem/cdc_core.sch` |
 | cdac | `ceral::split_array` | `layout/cdac.tcl` | the converter's split array, upper and lower halves of 16, 8, 4, 2 and 1 units and Cs of one unit, common-centroid, inside a ring of dummy units |
 | vbuf | `ceral::vbuf` | `layout/vbuf.tcl` | the VCM buffer, a two-stage Miller op-amp with an NMOS pair, a PMOS load mirror and second stage, an NMOS bias mirror from `ibias`, a 1.17 pF Miller capacitor and a p+ poly nulling resistor of about 500 kOhm, from `xschem/vbuf.sch` |
+| vbuf_fc | `ceral::vbuf_fc` | `layout/vbuf_fc.tcl` | the folded-cascode VCM buffer, an NMOS pair folded into PMOS cascodes with an NMOS low-voltage cascode mirror, the output stage and compensation of `vbuf`, from `xschem/vbuf_fc.sch` |
+| ceral_logic_inverter, ceral_nand2, ceral_nor2 | `ceral::logic_cell` | `layout/logic.tcl` | the logic gates of the SAR logic, nfet_01v8 of 0.6/0.15 um and pfet_01v8 of 0.6/0.25 um, the nfets in a p-tap ring and the pfets in an n-well ring above, on one row height, from their xschem schematics |
+| ceral_clock_gate | `ceral::logic_cell` | `layout/logic.tcl` | a latch-based clock gate of the same devices, whose output follows `clk` while `en` was high at its rising edge |
+| ceral_flop, ceral_flop_reset | `ceral::logic_cell` | `layout/logic.tcl` | static master-slave D flip-flops on the rising edge, of clocked inverters, the second with an asynchronous reset active low |
 
-The ports of each cell are in `doc/primitives.md`, `doc/core.md` and `doc/vbuf.md`.
+The ports of each cell are in `doc/primitives.md`, `doc/core.md`, `doc/vbuf.md`, `doc/vbuf_fc.md` and `doc/logic.md`.
 
 ## Setting up
 
@@ -47,7 +51,7 @@ These serve single steps.
 | `make vcm-load` | measures the load on `vcm` of the extracted core at tt, ss and ff with a variant of the power bench, and its conductance at rest with `benches/vcm_conductance.sp`, outside CI (`doc/vbuf.md`, `doc/vbuf_fc.md`) |
 | `make vbuf-fc-headroom` | prints each device's V_DS and saturation voltage of `vbuf_fc`'s schematic at ss and ff, outside CI (`doc/vbuf_fc.md`) |
 | `make carry-residue` | bisects each major carry of the extracted core at tt, ss and ff with a variant of the carry bench, outside CI (`doc/core.md`) |
-| `make check-rings` | builds the layouts and runs the ring check on each of them |
+| `make check-rings` | builds the layouts and runs the ring check on each of them, and on `ceral_logic_row`, the logic cells abutted in one row |
 
 `.ci/run` runs `make setup`, checks that the tools are on the path, creates `$HOME/.xschem`, and then runs `make test`, `make check-rings` and `make`.
 
@@ -81,6 +85,7 @@ The design notes of each block are in `doc/`.
 | `doc/sar.md` | the sar bench and the converter study |
 | `doc/verilog.md` | the behavioural Verilog model and the views configuration |
 | `doc/vbuf.md` | the VCM buffer, its sizing, its dc, loop and kick benches on the core, their second routes and crossings, and its load on `vcm` |
+| `doc/logic.md` | the logic cells, their layout style, their benches and the flip-flops' switched capacitance |
 | `doc/vbuf_fc.md` | the folded-cascode VCM buffer, its load, hand sizing and sizing runs, its headroom, its dc, loop and kick figures, their second routes and crossings, and which buffer the converter takes |
 | `doc/faults.md` | the planted faults and the listed misses |
 | `doc/hand_analysis.md`, `doc/design_review.rst` | the hand analysis and the review of the plan |
@@ -94,11 +99,11 @@ The design notes of each block are in `doc/`.
 | `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, the kick bench with `kick_settling` and `front_supply`, and the recorded rows that the datasheet compares with `vbuf_fc` (both phase margins, the unity-gain frequency and the area) |
 | `signoff/views.toml` | hand-over views of release 0.3 | `cdc_core` again in drc, lvs, pex and lef, the row `model_code`, the Verilog model against the extracted core, and the datasheet held equal to the one just written. `make` runs it after the datasheet |
 | `signoff/vbuf_fc.toml` | folded-cascode VCM buffer of release 0.4 | `vbuf_fc` and `cdc_core` in drc, lvs and pex, the dc, loop and kick benches of `vbuf` from copies of its decks with only the buffer's name changed, which `make` writes into `build/benches/vbuf_fc/`, the rows of `vbuf` and the own row `loop_gain_min`, and the fault `fc_compensation_removed` |
-| `signoff/sar_logic.toml` | SAR logic of release 0.4 | the logic cells `ceral_logic_inverter`, `ceral_nand2`, `ceral_nor2`, `ceral_clock_gate`, `ceral_flop` and `ceral_flop_reset`, and `sar_logic`, in drc, lvs and pex, the gates, flop, sequence and energy benches with their own rows, and the faults `sar_bits_swapped` and `flop_reset_open` |
+| `signoff/sar_logic.toml` | SAR logic of release 0.4 | the logic cells `ceral_logic_inverter`, `ceral_nand2`, `ceral_nor2`, `ceral_clock_gate`, `ceral_flop` and `ceral_flop_reset` in drc, lvs and pex, the gates bench with `truth_table`, the flop bench with `setup`, `reset` and the recorded delay and switched capacitance, and `sar_logic` with its sequence and energy benches and the faults `sar_bits_swapped` and `flop_reset_open`, which stand in `signoff/pending` until issues 30 and 31 build them |
 | `signoff/converter.toml` | converter `cdc` of release 0.4 | `cdc` in drc, lvs, pex and lef, its LEF held by `[[rebuilt]]`, and the conversion bench with the rows `conversion`, `converter_supply` and `reset_excursion` and the recorded area. `make` runs it after the views |
 | `signoff/primitives_sg13g2.toml` | primitives of release 0.4 on SG13G2 | the unit, the array, the pair, the mirrors, the standard gate and the two rings on `ihp-sg13g2`, declared in `build/sg13g2/`, the benches of release 0.1 with the locked row `array_weights`, and the spacing, dummy-ring and guard-ring faults |
 
-The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.4 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason. The rows of release 0.4 name the issue that builds each item. Of release 0.4 only `vbuf_fc` is drawn, and `signoff/vbuf_fc.toml` passes, so the other three configurations of release 0.4 end SIGNOFF OPEN.
+The corners and the specification rows are the locked files `signoff/*.limits.toml`, which you must never edit. Every cell, bench and fault of releases 0.1 to 0.4 is declared in its configuration with the path where it will live, so each missing file fails its check and holds one row of `signoff/pending` with its reason. The rows of release 0.4 name the issue that builds each item. Of release 0.4 `vbuf_fc` and the logic cells are drawn. `signoff/vbuf_fc.toml` passes, and the other three configurations of release 0.4 end SIGNOFF OPEN.
 
 ## Continuous integration
 
@@ -149,6 +154,9 @@ The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. T
 | `tests/test_vbuf_kick.py` | the kick bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (against the hand LSB and the sum of the currents), a core that keeps or drops every trial (1023 and 0), a garbled and a missing stand-in, each of which must fail, and the code through each buffer, `vbuf` and `vbuf_fc`, against the conversion bench with the ideal source at 6 and 3 pF |
 | `tests/test_vcm_load.py` | the load variant of the power bench: its copy of the power bench's circuit, the capacitance with s1 closed on the schematic at tt against both arrays by hand, and the generator's refusals and a missing netlist. The conductance bench at ff against an AC admittance, and a missing netlist |
 | `tests/test_buffer_variant.py` | the writer of `vbuf_fc`'s decks: a stand-in deck with two buffers, the decks that `make` wrote against `vbuf`'s, and a deck without a buffer, one with `vbuf` inside an instance line, a missing deck and a bad cell name, each of which must fail |
+| `tests/test_logic_generators.py` | the logic cell and row generators' refusals (a pfet of 0.245 um, an nfet of 0.145 um, fingers of 0.565 um, a ring of 0.405 um, unknown stages, wrong net counts, rail and reserved net names, a stage on its own input, two plain stages on one net, undriven nets, bad ports and names, a row of one cell or of a cell not drawn), each of which must write nothing, legal cells at the smallest sizes with their port labels, and one tap height for every built logic cell |
+| `tests/test_logic_gates.py` | the truth-table bench on stand-ins from `tests/cases/logic_gates/` (all correct, and one, three and four planted wrong samples each counted against its own cell), a garbled and a missing stand-in, each of which must fail, and the schematics at tt |
+| `tests/test_flop.py` | the flop bench on stand-ins from `tests/cases/flop/` (planted delays, setups and charges, a setup of 25.1 ns past the row and 24.9 ns inside it, q rising slower than falling and the reverse, a reset that does nothing), a garbled and a missing stand-in and setups outside the search's bounds, each of which must fail, and on the schematics at tt the reset, the setup, and q's rising delay against a hand sum of its four stages |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, the older MIM figure against the default by about their ratio, a negative `mid` coupling, the codes, transitions and spectrum kept for the datasheet against a second reading of the codes, and a missing folder for them, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
@@ -167,8 +175,8 @@ A case that fails is kept as a strict expected failure, so pytest reports it as 
 
 | path | contents |
 |---|---|
-| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl`, `comparator.tcl`, `split.tcl`, `core.tcl` and `buffer.tcl`), one script per signed-off cell, and `cdc_core_lef.tcl`, which writes the core's abstract |
-| `xschem/` | the schematics of the comparator, its input stage, the core and the buffer, their symbols, the symbols of the generator-netlisted cells, the core's test bench `tb_cdc_core.sch`, and `xschemrc` |
+| `layout/` | the package `ceral/` (`ceral.tcl` loads `common.tcl`, `mim.tcl`, `mos.tcl`, `rings.tcl`, `comparator.tcl`, `split.tcl`, `core.tcl`, `buffer.tcl`, `folded.tcl` and `logic.tcl`), one script per signed-off cell, and `cdc_core_lef.tcl`, which writes the core's abstract |
+| `xschem/` | the schematics of the comparator, its input stage, the core, both buffers and the logic cells, their symbols, the symbols of the generator-netlisted cells, the core's test bench `tb_cdc_core.sch`, and `xschemrc` |
 | `lef/` | the core's abstract, written by `make` and committed |
 | `analysis/` | sizing, behavioural model, SAR loop |
 | `benches/` | ngspice decks, the S-curve deck that only the tests run, the variant generators `carry_residue.tcl` (the carry bench's bisecting variant) and `vcm_load.tcl` (the power bench's load variant) with their helpers in `variant.tcl`, and the sar and model_code commands |

@@ -310,12 +310,6 @@ These rows of `signoff/pending` stand, so no release is signed off while they do
 
 ### Release 0.4, the SAR logic (issue 29 the cells, issue 30 the schematic and benches, issue 31 the layout)
 
-- `sar_logic:drc:ceral_*`: release 0.4, issue 29: the logic cells (inverter, NAND2, NOR2, clock gate, flip-flops with and without reset) are not drawn yet
-- `sar_logic:lvs:ceral_*`: release 0.4, issue 29: the logic cells and their schematics are not drawn yet
-- `sar_logic:pex:ceral_*`: release 0.4, issue 29: the logic cells and their schematics are not drawn yet
-- `sar_logic:spec:truth_table`: release 0.4, issue 29: the gates' truth-table bench benches/logic_gates.sp is not written yet
-- `sar_logic:spec:setup`: release 0.4, issue 29: the flip-flop bench benches/flop.sp is not written yet
-- `sar_logic:goals:spec.clock_to_output`: release 0.4, issue 29: the clock-to-output delay is recorded by benches/flop.sp, not written yet
 - `sar_logic:drc:sar_logic`: release 0.4, issue 31: sar_logic is not laid out yet
 - `sar_logic:lvs:sar_logic`: release 0.4, issue 30 draws xschem/sar_logic.sch and issue 31 lays out sar_logic
 - `sar_logic:pex:sar_logic`: release 0.4, issue 30 draws xschem/sar_logic.sch and issue 31 lays out sar_logic
