@@ -1,13 +1,14 @@
-* Delay, setup, reset and switched capacitance of the flip-flops
+* Timing, charge and leakage of the flip-flops and the clock gate
 
-* Supply each flip-flop and the loads from their own sources
+* Supply each cell and the loads from their own sources
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vflop vdd_flop 0 {vdd}
 Vflop_reset vdd_flop_reset 0 {vdd}
+Vclock_gate vdd_clock_gate 0 {vdd}
 Vload vdd_load 0 {vdd}
 
-* Count each flip-flop's charge on 1 pF, 1 V a pC
+* Count each cell's charge on 1 pF, 1 V a pC
 * The simulator integrates these capacitors by the same rule as every device's charge. The plain
 * integral of a supply's current over the simulator's steps is not charge-conserving, and moved
 * by 9 percent with the step size on these cells.
@@ -15,13 +16,31 @@ Fflop 0 charge_flop Vflop -1
 Ccharge_flop charge_flop 0 1p
 Fflop_reset 0 charge_flop_reset Vflop_reset -1
 Ccharge_flop_reset charge_flop_reset 0 1p
-.ic v(charge_flop)=0 v(charge_flop_reset)=0
+Fclock_gate 0 charge_clock_gate Vclock_gate -1
+Ccharge_clock_gate charge_clock_gate 0 1p
+.ic v(charge_flop)=0 v(charge_flop_reset)=0 v(charge_clock_gate)=0
+
+* Give each counter a path at DC
+* The operating point would otherwise find the counters' nodes floating. Through 1 TOhm a counter
+* loses a millionth of its charge a microsecond.
+Rcharge_flop charge_flop 0 1e12
+Rcharge_flop_reset charge_flop_reset 0 1e12
+Rcharge_clock_gate charge_clock_gate 0 1e12
 
 * Place both flip-flops, each loaded by a logic inverter on the loads' supply
 Xflop clk d_flop q_flop vdd_flop vss ceral_flop
 Xflop_reset clk d_flop_reset rst_n q_flop_reset vdd_flop_reset vss ceral_flop_reset
 Xload_flop q_flop load_flop vdd_load vss ceral_logic_inverter
 Xload_flop_reset q_flop_reset load_flop_reset vdd_load vss ceral_logic_inverter
+
+* Start both slave latches low
+* Each holds while clk is low, and without a start the operating point settled on the schematic at
+* ff with one latch balanced halfway, drawing 43 uA.
+.nodeset v(xflop.s)=0 v(xflop_reset.s)=0
+
+* Place the clock gate, loaded the same way
+Xclock_gate clk en gclk vdd_clock_gate vss ceral_clock_gate
+Xload_clock_gate gclk load_clock_gate vdd_load vss ceral_logic_inverter
 
 * Drive clk and each d as the sum of two sources: a setup sequence in the first 90 ns and a
 * clock at 4 MHz after it, edges of 0.1 ns. Every time below is that of a crossing of vdd/2.
@@ -53,6 +72,9 @@ Vclk_train clk_train 0 pulse(0 {vdd} {period / 2 - edge / 2} {edge} {edge} {peri
 Vd_train d_train 0 pwl(0 0 {5.25 * period} 0 {5.25 * period + edge} {vdd} {6.25 * period} {vdd}
 + {6.25 * period + edge} 0 {7.25 * period} 0 {7.25 * period + edge} {vdd} {8.25 * period} {vdd}
 + {8.25 * period + edge} 0 {9.25 * period} 0 {9.25 * period + edge} {vdd})
+
+* Hold en low for five periods and high from a quarter into the sixth, while clk is low
+Ven en 0 pwl(0 0 {5.25 * period} 0 {5.25 * period + edge} {vdd})
 
 * Pull rst_n low for a fifth of a period, first while clk is low and then while it is high
 Vrst_n rst_n 0 pwl(0 {vdd} {10.1 * period} {vdd} {10.1 * period + edge} 0 {10.3 * period} 0
@@ -119,6 +141,17 @@ foreach cell flop flop_reset
   echo {$cell}_clock_ff = $&clock_ff
   echo {$cell}_data_ff = $&data_ff
 end
+
+* Take the clock gate's charge over the same windows, with en low in the first and high in the second
+* The second also takes the latch's one change as en rises, which adds 0.7 fF a period on the
+* schematic at tt.
+meas tran off_start find v(charge_clock_gate) at=$&clock_from
+meas tran on_start find v(charge_clock_gate) at=$&clock_to
+meas tran on_end find v(charge_clock_gate) at=$&data_to
+let clock_gate_off_ff = (on_start - off_start) * 1p / (top * 4) * 1e15
+let clock_gate_on_ff = (on_end - on_start) * 1p / (top * 4) * 1e15
+echo clock_gate_off_ff = $&clock_gate_off_ff
+echo clock_gate_on_ff = $&clock_gate_on_ff
 
 * Sample q of the reset flip-flop before each reset, 3 ns into it, through it, after its release
 * and after the next rising edge, where it takes d high again
@@ -191,5 +224,25 @@ foreach case flop_rise flop_fall flop_reset_rise flop_reset_fall
   end
 end
 echo setup_ns = $&setup_ns
+
+* Solve the operating point with every source at its value at time zero: clk, d and en low, rst_n high
+* The simulator's gmin of 1 pS across each junction would add 9 to 18 pA at tt to cells that leak
+* 2 to 5 pA, so the operating point takes a thousandth of it.
+option gmin=1e-15
+op
+
+* Refuse an operating point that left q or gclk off the low rail
+let off_rail = (v(q_flop) gt half / 5) + (v(q_flop_reset) gt half / 5) + (v(gclk) gt half / 5)
+if off_rail > 0
+  echo the operating point left $&off_rail of q and gclk off the low rail
+  let void = operating_point_off_rail
+  quit 1
+end
+
+* Take each cell's static current from its own supply, in nA
+foreach cell flop flop_reset clock_gate
+  let leakage_na = -i(v{$cell}) * 1e9
+  echo {$cell}_leakage_na = $&leakage_na
+end
 .endc
 .end

@@ -309,11 +309,14 @@ lappend out "| sensor Cx between cxp and cxn | 0 to 6 pF |" "| stray from each s
 lappend out "| vref | on vdd, decoupled by at least 10 nF to vss near the pins, which holds the 7.2 pC of an MSB step (4 pF at 1.8 V) to under 1 mV |"
 lappend out "| vcm | 0.9 V from \`vbuf\` or \`vbuf_fc\`, a follower of a 0.9 V reference with 100 nA into \`ibias\`, or from a source that sinks the reset switches' leakage |" ""
 
-lappend out "## Timing of one conversion at 10 kS/s" "" "| phase | duration | note |" "|---|---|---|"
-lappend out "| sampling | 5 us | s1 high, the MSB cleared first and the other bits 1 us later |"
-lappend out "| non-overlap | 50 ns | s1 and s2 never high together |"
-lappend out "| bit cycle | 1 us each, 10 in all | the bit is tried, the DAC settles for 0.5 us, the clock is high from 0.5 to 0.75 us, and the decision is kept at 0.95 us |"
-lappend out "| idle | 84.95 us | drivers static, comparator reset |" ""
+lappend out "## Timing of one conversion at 10 kS/s" ""
+lappend out "The SAR logic runs this sequence from a 4 MHz clock, from t0, the rising clock edge that samples \`start\`. The Verilog model \`verilog/cdc.v\` follows it, and its misuse limits (\`doc/verilog.md\`) hold the core to at least 50 ns between \`s1\` and \`s2\` and 0.5 us from a change of the bits to the clock." ""
+lappend out "| phase | duration | note |" "|---|---|---|"
+lappend out "| sampling | 5 us, 20 clock periods | s1 high from t0, the MSB cleared 125 ns after t0 and the other bits 1 us later |"
+lappend out "| non-overlap | 125 ns | s2 rises on the falling clock edge after s1 falls, so s1 and s2 are never high together |"
+lappend out "| bit cycle | 1 us each, 4 clock periods, 10 in all from t0 + 5.25 us | the bit is set as its cycle begins, the DAC settles for 0.5 us, the comparator clock is high from 0.5 to 0.75 us, and the decision is kept at 1 us as the next bit is set |"
+lappend out "| end of conversion | at t0 + 15.375 us | s2 falls and done rises 125 ns after the tenth bit is kept, and b holds the code until the next start |"
+lappend out "| idle | 84.625 us | s1 and s2 low, drivers static, comparator reset |" ""
 
 # Give a row's three corner cells, or its area, or what stands for it
 proc corner_cells {measured pending_text} {

@@ -11,9 +11,9 @@ T1 to T5 come from the plan's second round, after the specified sensor-pin stray
 10.8 um. Findings U1 to U8 come from the plan's third round, which added release 0.3 (the views of the core,
 the VCM buffer) and the comparator's systematic-offset row. Findings V1 to V5 come from the fourth round,
 which added release 0.4 (the folded-cascode buffer, the SAR logic and its cells, the converter ``cdc`` laid
-out whole, and the primitives on SG13G2). Of release 0.4 only the folded-cascode buffer is built, so each
-other V row names the test or run that will cover it and says that it is not built. The last column names
-what covers each.
+out whole, and the primitives on SG13G2), and the logic cells' measurements turned up finding V6. Of release
+0.4 the folded-cascode buffer and the logic cells are built, so each other V row names the test or run that
+will cover it and says that it is not built. The last column names what covers each.
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +390,15 @@ what covers each.
        buffer's name (``tests/test_buffer_variant.py`` holds them to ``vbuf``'s), and ``signoff/vbuf.toml``
        keeps its own decks and runs. ``make vbuf-fc-headroom`` prints each device's V_DS and saturation
        voltage at ss and ff, which ``doc/vbuf_fc.md`` records. The kick deck is written the same way.
+   * - V6
+     - The plan lets only the ``start`` input stage see the clock in idle. At ff, 1.98 V and 4 MHz the idle
+       row's 0.1 uA is 12.6 fF switched a period, while an extracted ``ceral_flop`` takes 32.74 fF a period
+       with d held (0.26 uA) and ``ceral_clock_gate`` with en low 11.81 fF (94 nA), so that stage alone
+       fails the row.
+     - high
+     - In idle no cell switches an inner node with the clock. The clock stops at a gate whose output and
+       inner nodes hold while it is disabled, with an enable from ``start`` that can't cut a clock pulse
+       short. The idle row is not eased.
+     - The figures are recorded rows of ``signoff/sar_logic.toml`` (``flop_clock_capacitance``,
+       ``clock_gate_off_capacitance``) and ``doc/logic.md`` gives them. Not built yet: the logic and the
+       energy bench's row ``logic_idle_current``, which stand in ``signoff/pending``.

@@ -165,6 +165,14 @@ module cdc_core #(
             misuse("s1 and s2 are high together");
     end
 
+    // Report a change of b with both switches open
+    // The top plates then float on the array alone, and a bit that moves steps them by up to VREF.
+    wire both_open = (s1 === 1'b0 && s2 === 1'b0);
+    always @(b) begin
+        if (both_open)
+            misuse("b changed while s1 and s2 were both low");
+    end
+
     // Time the non-overlap gaps
     always @(negedge s1) s1_fell = $realtime;
     always @(negedge s2) s2_fell = $realtime;

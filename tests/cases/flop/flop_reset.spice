@@ -18,4 +18,5 @@ Cclock clock_load vss 9f
 Sdata_high vdd data_load d vss charge
 Sdata_low data_load vss vdd d charge
 Cdata data_load vss 12f
+Istatic vdd vss 0.4n
 .ends ceral_flop_reset

@@ -16,4 +16,5 @@ Cclock clock_load vss 8f
 Sdata_high vdd data_load d vss charge
 Sdata_low data_load vss vdd d charge
 Cdata data_load vss 10f
+Istatic vdd vss 0.3n
 .ends ceral_flop

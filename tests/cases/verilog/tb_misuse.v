@@ -2,7 +2,8 @@
 //
 // Drives cdc_core through one sampling phase and one bit cycle, with one misuse that +case names:
 // clean, control_x, both_high, or the timing and the sensor from +gap_ns, +settle_ns and
-// +sensor_f. It ends with $fatal when the model reported any misuse.
+// +sensor_f. +bit_ns moves the MSB back to 0 that long after s2 falls, before it when negative. It
+// ends with $fatal when the model reported any misuse.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +16,8 @@ module tb_misuse;
     real cx = 3e-12;
     real gap_ns = 50.0;
     real settle_ns = 500.0;
+    real bit_ns = 0.0;
+    reg bit_moves = 1'b0;
     reg [8*32-1:0] name;
     wire outp, outn;
 
@@ -33,6 +36,7 @@ module tb_misuse;
         if ($value$plusargs("gap_ns=%f", gap_ns)) $display("gap %g ns", gap_ns);
         if ($value$plusargs("settle_ns=%f", settle_ns)) $display("settle %g ns", settle_ns);
         if ($value$plusargs("sensor_f=%f", cx)) $display("sensor %g F", cx);
+        if ($value$plusargs("bit_ns=%f", bit_ns)) bit_moves = 1'b1;
 
         // Sample, with a misuse of the controls if named
         #2000;
@@ -48,8 +52,15 @@ module tb_misuse;
         b[9] = 1'b1;
         #(settle_ns) clk = 1'b1;
         #250 clk = 1'b0;
-        #200 $display("decision %b %b", outp, outn);
-        s2 = 1'b0;
+
+        // Return to sampling, moving the MSB around the fall of s2 if named
+        fork
+            begin
+                #200 $display("decision %b %b", outp, outn);
+                s2 = 1'b0;
+            end
+            if (bit_moves) #(200.0 + bit_ns) b[9] = 1'b0;
+        join
         #(gap_ns) s1 = 1'b1;
 
         if (core.reports != 0)

@@ -99,7 +99,7 @@ The design notes of each block are in `doc/`.
 | `signoff/vbuf.toml` | VCM buffer of release 0.3 | `vbuf` and `cdc_core` in drc, lvs and pex, the dc bench with its rows `offset` and `supply`, the loop bench with `loop_gain`, `phase_margin` and `phase_margin_min` and the Miller-capacitor fault, the kick bench with `kick_settling` and `front_supply`, and the recorded rows that the datasheet compares with `vbuf_fc` (both phase margins, the unity-gain frequency and the area) |
 | `signoff/views.toml` | hand-over views of release 0.3 | `cdc_core` again in drc, lvs, pex and lef, the row `model_code`, the Verilog model against the extracted core, and the datasheet held equal to the one just written. `make` runs it after the datasheet |
 | `signoff/vbuf_fc.toml` | folded-cascode VCM buffer of release 0.4 | `vbuf_fc` and `cdc_core` in drc, lvs and pex, the dc, loop and kick benches of `vbuf` from copies of its decks with only the buffer's name changed, which `make` writes into `build/benches/vbuf_fc/`, the rows of `vbuf` and the own row `loop_gain_min`, and the fault `fc_compensation_removed` |
-| `signoff/sar_logic.toml` | SAR logic of release 0.4 | the logic cells `ceral_logic_inverter`, `ceral_nand2`, `ceral_nor2`, `ceral_clock_gate`, `ceral_flop` and `ceral_flop_reset` in drc, lvs and pex, the gates bench with `truth_table`, the flop bench with `setup`, `reset` and the recorded delay and switched capacitance, and `sar_logic` with its sequence and energy benches and the faults `sar_bits_swapped` and `flop_reset_open`, which stand in `signoff/pending` until issues 30 and 31 build them |
+| `signoff/sar_logic.toml` | SAR logic of release 0.4 | the logic cells `ceral_logic_inverter`, `ceral_nand2`, `ceral_nor2`, `ceral_clock_gate`, `ceral_flop` and `ceral_flop_reset` in drc, lvs and pex, the gates bench with `truth_table`, the flop bench with `setup`, `reset` and the recorded delay, the flip-flops' and the clock gate's switched capacitance and the leakage, and `sar_logic` with its sequence and energy benches and the faults `sar_bits_swapped` and `flop_reset_open`, which stand in `signoff/pending` until issues 30 and 31 build them |
 | `signoff/converter.toml` | converter `cdc` of release 0.4 | `cdc` in drc, lvs, pex and lef, its LEF held by `[[rebuilt]]`, and the conversion bench with the rows `conversion`, `converter_supply` and `reset_excursion` and the recorded area. `make` runs it after the views |
 | `signoff/primitives_sg13g2.toml` | primitives of release 0.4 on SG13G2 | the unit, the array, the pair, the mirrors, the standard gate and the two rings on `ihp-sg13g2`, declared in `build/sg13g2/`, the benches of release 0.1 with the locked row `array_weights`, and the spacing, dummy-ring and guard-ring faults |
 
@@ -109,21 +109,21 @@ The corners and the specification rows are the locked files `signoff/*.limits.to
 
 The comparator and the core take most of CI's time. `signoff run signoff/cdc.toml` runs the comparator's bench 43 times, the double-width fault's two entries 43 times more, and the core's settle bench again for the bit-7 fault and for the half-width switches. `make test` runs the tests on one worker a core, each test file on one worker, so `tests/test_carry.py` and `tests/test_carry_residue.py`, about 5 minutes each, set its floor on 8 cores.
 
-The run of `.ci/run` on a clean clone of commit 3f77913, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 43.0 minutes. It declares all seven configurations, and of release 0.4 only `vbuf_fc` is built, so the other three end OPEN in seconds. Each step's share of that run is in this table, `make test` from pytest's own time and the sign-off runs from the times of the checks in their reports.
+The run of `.ci/run` on a clean clone of commit d06bf7a, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 48.8 minutes, while other jobs ran on the machine's other six cores. It declares all seven configurations. Of release 0.4 `vbuf_fc` and the logic cells are built, and the other three configurations end OPEN in seconds. Each step's share of that run is in this table, `make test` from pytest's own time and the sign-off runs from the times of the checks in their reports.
 
 | step | time on 2 cores |
 |---|---|
-| `make test`, pytest alone, 571 passed and 3 listed misses | 893 s |
-| `signoff run signoff/primitives.toml` | 70 s |
-| `signoff run signoff/cdc.toml` | 1164 s (spec check 435 s, faults check 685 s) |
-| `signoff run signoff/vbuf.toml` | 179 s |
-| `signoff run signoff/vbuf_fc.toml` | 98 s (spec check 45 s, faults check 29 s) |
-| `signoff run signoff/sar_logic.toml` | under 1 s |
-| `signoff run signoff/primitives_sg13g2.toml` | 7 s |
-| `signoff run signoff/views.toml` | 278 s (spec check 103 s, faults check 155 s) |
+| `make test`, pytest alone, 630 passed and 3 listed misses | 1025 s |
+| `signoff run signoff/primitives.toml` | 73 s |
+| `signoff run signoff/cdc.toml` | 1218 s (spec check 481 s, faults check 691 s) |
+| `signoff run signoff/vbuf.toml` | 147 s |
+| `signoff run signoff/vbuf_fc.toml` | 232 s (spec check 169 s with the kick bench, faults check 39 s) |
+| `signoff run signoff/sar_logic.toml` | 23 s (spec check 12 s) |
+| `signoff run signoff/primitives_sg13g2.toml` | 10 s |
+| `signoff run signoff/views.toml` | 318 s (spec check 106 s, faults check 178 s) |
 | `signoff run signoff/converter.toml` | under 1 s |
 
-The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. The run of commit 37ae16b, before release 0.4 was declared, took 28.7 minutes on 2 cores with 548 tests, and its steps were not timed. Earlier 2-core runs timed `make test` at 563 s (commit 8891a6d) and the cdc faults check at 570 s (commit 81cd18c). The half-width switch fault of commit d32027a added one settle run a corner to the faults check and one test to `make test`, which did not account for the 288 s that `make test` grew then, and the cause was not traced. Release 0.4's benches on the extracted logic and converter will add to this time, which must stay under 60 minutes on 2 cores.
+The run of commit 1083bf8, which put `vbuf_fc`'s kick bench on the extracted core, took 43.6 minutes in the same way, and that of commit 3f77913, before it, 43.0 minutes with `make test` at 893 s. The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. The run of commit 37ae16b, before release 0.4 was declared, took 28.7 minutes on 2 cores with 548 tests, and its steps were not timed. Earlier 2-core runs timed `make test` at 563 s (commit 8891a6d) and the cdc faults check at 570 s (commit 81cd18c). The half-width switch fault of commit d32027a added one settle run a corner to the faults check and one test to `make test`, which did not account for the 288 s that `make test` grew then, and the cause was not traced. The 172 s that `make test` grew from commit 1083bf8 (853 s) to d06bf7a is more than the logic's new test files take on their own, 23 s on one core with the clock gate's tests of the next commit, and the other jobs on the machine may account for the rest, which was not traced. Release 0.4's benches on the extracted logic and converter will add to this time, which must stay under 60 minutes on 2 cores, so the logic's benches keep their cases in one run a corner (the design review, V4).
 
 ## Tests
 
@@ -147,7 +147,7 @@ The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. T
 | `tests/test_carry_residue.py` | the residue variant of the carry bench: its copy of the carry bench's circuit and searches, its generator's refusal of another deck, a missing deck and a wrong call, the core's residues on the schematic inside the quarter-LSB trials, bit 7 one LSB heavy moving its two carries up by 1 LSB and no other, bit 7 three LSB heavy outside the bisection's bracket, a garbled plant and a missing netlist |
 | `tests/test_views.py` | the symbol's pins, their order and directions against the subcircuit and the committed LEF, a swapped, a missing and a turned pin planted in each view from `tests/cases/views/`, and a garbled or missing view, each of which must fail |
 | `tests/test_tb_cdc_core.py` | the netlisted test bench at tt at 0.7 and 5.3 pF against `benches/convert.sp` on the same core, and a bench without its array or without its printed code, each of which must fail |
-| `tests/test_verilog.py` | the model's codes at nine sensor values at tt, ss and ff against `analysis/cdc_model.py` with the same weights, from the records of one named run in `tests/cases/verilog/`, the sequencing's timing read from a VCD, each misuse just past its limit and none just inside or on a clean conversion, the parameter generator's refusals, a missing parameter or header, a garbled sensor line, and Verilator's lint |
+| `tests/test_verilog.py` | the model's codes at nine sensor values at tt, ss and ff against `analysis/cdc_model.py` with the same weights, from the records of one named run in `tests/cases/verilog/`, the SAR sequence read edge by edge from a VCD (15,375 ns from the sampled start to done), a reset in idle and in bit 5's cycle, a start during the return and during a conversion, which must be ignored, each misuse just past its limit and none just inside or on a clean conversion, the parameter generator's refusals, a missing parameter or header, a garbled sensor line, and Verilator's lint |
 | `tests/test_datasheet.py` | the datasheet generator on the small tree of `tests/cases/datasheet/` (the expected lines, the same datasheet twice, the figure of merit at each corner against a hand calculation from the current, supply and ENOB, the two buffers' table cell by cell against figures planted unequal by buffer and corner), a buffer row missing from either run, a unit that differs in either run, and a missing table, a missing row, a garbled value, an unknown corner, a missing picture, crossing record or version and a short linearity table, each of which must fail |
 | `tests/test_vbuf.py` | the buffer's dc bench on stand-ins 5 mV above and below their input (its sense and scale), a garbled, a wrong and a missing netlist, each of which must fail, each buffer's symbol against its schematic's ports, each buffer's supply against the bias times the mirror ratios, and `vbuf`'s offset sigma over 40 samples against Pelgrom's law from the release 0.1 pair and PMOS mirror |
 | `tests/test_vbuf_loop.py` | the loop bench on planted two-pole loops of 45.69 and 44.75 degrees from `tests/cases/vbuf_loop/`, a loop that never reaches 0 dB, a garbled and a missing stand-in, each of which must fail, and on the schematics of both buffers the gain against an open-loop sweep, the margin against a step's overshoot and against a second-order fit to the whole step, and the unity-gain frequency against gm1/(2 pi Cc). The fit is checked on planted steps and refuses an empty or garbled record. `vbuf_fc`'s overshoot case is a listed miss, since its step does not overshoot |
@@ -156,7 +156,7 @@ The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. T
 | `tests/test_buffer_variant.py` | the writer of `vbuf_fc`'s decks: a stand-in deck with two buffers, the decks that `make` wrote against `vbuf`'s, and a deck without a buffer, one with `vbuf` inside an instance line, a missing deck and a bad cell name, each of which must fail |
 | `tests/test_logic_generators.py` | the logic cell and row generators' refusals (a pfet of 0.245 um, an nfet of 0.145 um, fingers of 0.565 um, a ring of 0.405 um, unknown stages, wrong net counts, rail and reserved net names, a stage on its own input, two plain stages on one net, undriven nets, bad ports and names, a row of one cell or of a cell not drawn), each of which must write nothing, legal cells at the smallest sizes with their port labels, and one tap height for every built logic cell |
 | `tests/test_logic_gates.py` | the truth-table bench on stand-ins from `tests/cases/logic_gates/` (all correct, and one, three and four planted wrong samples each counted against its own cell), a garbled and a missing stand-in, each of which must fail, and the schematics at tt |
-| `tests/test_flop.py` | the flop bench on stand-ins from `tests/cases/flop/` (planted delays, setups and charges, a setup of 25.1 ns past the row and 24.9 ns inside it, q rising slower than falling and the reverse, a reset that does nothing), a garbled and a missing stand-in and setups outside the search's bounds, each of which must fail, and on the schematics at tt the reset, the setup, and q's rising delay against a hand sum of its four stages |
+| `tests/test_flop.py` | the flop bench on stand-ins from `tests/cases/flop/` (planted delays, setups, charges and static currents, a setup of 25.1 ns past the row and 24.9 ns inside it, q rising slower than falling and the reverse, a reset that does nothing, a clock gate that ignores en), a garbled and a missing stand-in, a garbled and a missing clock gate and setups outside the search's bounds, each of which must fail, and on the schematics at tt the reset, the setup, the leakages, q's rising delay against a hand sum of its four stages and the clock gate's charge with en low against a hand count of its clock node |
 | `tests/test_sizing.py` | the unit against the kit's formula and the plan, the choice of 10.8 um with 1 pF on each sensor pin, the failure of 10.7 um and of the old 10.4 um unit, 5.9 pF below 1023 at ff, the LSB voltages, equation (4) against the split form and an ideal capacitor network, and missing or garbled kit files |
 | `tests/test_sar.py` | an ideal quantiser (ENOB 9.9 to 10.0), the first decision against the threshold, the review's planted cases (1.3 LSB at code 511, offset headroom, drift edge, both array faults), worst-value picks in both orders, the older MIM figure against the default by about their ratio, a negative `mid` coupling, the codes, transitions and spectrum kept for the datasheet against a second reading of the codes, and a missing folder for them, and bad inputs |
 | `tests/test_sar_shares.py` | each cause of the DNL budget alone at its design rule stays within its share |
@@ -180,7 +180,7 @@ A case that fails is kept as a strict expected failure, so pytest reports it as 
 | `lef/` | the core's abstract, written by `make` and committed |
 | `analysis/` | sizing, behavioural model, SAR loop |
 | `benches/` | ngspice decks, the S-curve deck that only the tests run, the variant generators `carry_residue.tcl` (the carry bench's bisecting variant) and `vcm_load.tcl` (the power bench's load variant) with their helpers in `variant.tcl`, and the sar and model_code commands |
-| `verilog/` | the behavioural model `cdc_core.v`, the sequencer `cdc.v`, the test bench `tb_cdc.v` and the parameter generator `cdc_params.tcl` |
+| `verilog/` | the behavioural model `cdc_core.v`, the clocked SAR sequencer `cdc.v` (`clk`, `rst_n`, `start`), the test bench `tb_cdc.v` and the parameter generator `cdc_params.tcl` |
 | `checks/` | the ring check |
 | `signoff/` | one configuration per design, the locked limits, `pending` |
 | `requirements.txt` | the Python packages that `make setup` installs |

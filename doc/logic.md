@@ -54,7 +54,7 @@ Both rings span the whole cell, and the cell's edges are the rings' outer edges.
 
 `benches/logic_gates.sp` (bench `gates`) steps the inverter, NAND2 and NOR2 through every input state, 10 ns each, and runs the clock gate through 16 slots in which `en` moves while `clk` is low and while it is high. Each output drives one logic inverter and is sampled 9 ns into its slot. A sample is wrong unless it lies within a tenth of the supply of its expected rail. The bench prints each cell's count and their sum, `wrong_outputs`.
 
-`benches/flop.sp` (bench `flop`) runs both flip-flops, each with q on one logic inverter and its own supply, from a clock at 4 MHz with 0.1 ns edges.
+`benches/flop.sp` (bench `flop`) runs both flip-flops, each with q on one logic inverter and its own supply, and the clock gate, with gclk on one logic inverter and its own supply, from a clock at 4 MHz with 0.1 ns edges.
 
 | figure | how |
 |---|---|
@@ -62,8 +62,10 @@ Both rings span the whole cell, and the cell's edges are the rings' outer edges.
 | setup_ns | a binary search of 12 halvings of the lead of d before a capture edge, between -2 and 30 ns (steps of 7.8 ps), for d rising and falling in each flip-flop, the largest smallest lead that still captured. The bench first checks that q keeps its old level at -2 ns and takes the new one at 30 ns, and stops with an error otherwise |
 | reset_wrong_outputs | 11 samples of the reset flip-flop's q before, 3 ns into, through and after two pulses of rst_n low, one with clk low and one with clk high |
 | flop_clock_ff and the three like it | each flip-flop's charge from its own supply over four periods with d held low, and four with d toggling every period, over VDD and the periods |
+| clock_gate_off_ff, clock_gate_on_ff | the clock gate's charge over the same windows, with en low and then high |
+| flop_leakage_na and the two like it | each cell's static current from an operating point with clk, d and en low and rst_n high |
 
-The charge is counted on a 1 pF capacitor that a current-controlled source fills with the supply's current, because the plain integral of a supply's current over the simulator's steps moved by 9 percent with the step size on these cells. The charge that the sources of `clk` and `d` put into the pins is not counted. The deck integrates with Gear's method, whose steps do not ring after each edge.
+The charge is counted on a 1 pF capacitor that a current-controlled source fills with the supply's current, because the plain integral of a supply's current over the simulator's steps moved by 9 percent with the step size on these cells. The charge that the sources of `clk`, `d` and `en` put into the pins is not counted. The deck integrates with Gear's method, whose steps do not ring after each edge. The operating point starts both slave latches low and takes a thousandth of the simulator's default gmin, which would otherwise add 9 to 18 pA at tt to cells that leak 2 to 5 pA. It stops the bench if q or gclk is off the low rail.
 
 ### Figures
 
@@ -72,33 +74,42 @@ From `signoff run signoff/sar_logic.toml` on the extracted cells:
 | row | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | truth_table, own | gates.wrong_outputs | 0 | 0 | 0 | at most 0 |
-| setup, own | flop.setup_ns | 0.352 | 0.914 | 0.180 | at most 25 |
+| setup, own | flop.setup_ns | 0.344 | 0.914 | 0.180 | at most 25 |
 | reset, own | flop.reset_wrong_outputs | 0 | 0 | 0 | at most 0 |
-| clock_to_output, stretch | flop.clock_to_output_ns | 1.004 | 1.835 | 0.693 | recorded |
+| clock_to_output, stretch | flop.clock_to_output_ns | 1.008 | 1.859 | 0.688 | recorded |
 
 | figure (ns) | tt | ss | ff |
 |---|---|---|---|
-| ceral_flop, q rising / falling | 0.928 / 0.941 | 1.715 / 1.661 | 0.616 / 0.635 |
-| ceral_flop_reset, q rising / falling | 0.994 / 1.004 | 1.819 / 1.835 | 0.693 / 0.691 |
-| setup of ceral_flop, d rising / falling | 0.078 / 0.328 | 0.125 / 0.836 | 0.055 / 0.172 |
-| setup of ceral_flop_reset, d rising / falling | 0.102 / 0.352 | 0.156 / 0.914 | 0.078 / 0.180 |
+| ceral_flop, q rising / falling | 0.942 / 0.950 | 1.798 / 1.647 | 0.616 / 0.631 |
+| ceral_flop_reset, q rising / falling | 1.008 / 0.981 | 1.859 / 1.821 | 0.688 / 0.685 |
+| setup of ceral_flop, d rising / falling | 0.078 / 0.328 | 0.125 / 0.828 | 0.055 / 0.172 |
+| setup of ceral_flop_reset, d rising / falling | 0.102 / 0.344 | 0.156 / 0.914 | 0.078 / 0.180 |
 
-The worst setup, 0.914 ns at ss, is 3.7 percent of the row's 25 ns. The same benches on the schematics (`signoff sim --schematic`) gave 0.42, 0.72 and 0.29 ns of clock-to-output delay and 0.14, 0.31 and 0.09 ns of setup, so the layout's wiring and junctions more than double both.
+The worst setup, 0.914 ns at ss, is 3.7 percent of the row's 25 ns. The same benches on the schematics (`signoff sim --schematic`) gave 0.41, 0.70 and 0.29 ns of clock-to-output delay and 0.14, 0.31 and 0.09 ns of setup, so the layout's wiring and junctions more than double both. Adding the clock gate to the deck moved the delays by up to 4.8 percent and two setups by one step of the search, with the flip-flops' netlists unchanged. The delays carry that much of the simulator's error at its default tolerances, and a run at reltol = 1e-4 agreed with itself before and after within 0.6 percent.
 
-### Switched capacitance
+### Switched capacitance and leakage
 
-| figure (fF a clock period) | tt | ss | ff |
+| figure | tt | ss | ff |
 |---|---|---|---|
-| ceral_flop, d held | 32.20 | 31.74 | 32.71 |
-| ceral_flop, d toggling | 58.31 | 57.13 | 59.90 |
-| ceral_flop_reset, d held | 35.02 | 34.62 | 35.55 |
-| ceral_flop_reset, d toggling | 62.85 | 61.80 | 63.97 |
+| ceral_flop, d held (fF a period) | 32.19 | 31.75 | 32.74 |
+| ceral_flop, d toggling (fF a period) | 58.35 | 57.16 | 59.52 |
+| ceral_flop_reset, d held (fF a period) | 35.02 | 34.64 | 35.58 |
+| ceral_flop_reset, d toggling (fF a period) | 62.65 | 61.70 | 63.94 |
+| ceral_clock_gate, en low (fF a period) | 11.71 | 11.60 | 11.81 |
+| ceral_clock_gate, en high, gclk on one inverter (fF a period) | 20.80 | 20.35 | 21.34 |
+| ceral_flop, static current (nA) | 0.0044 | 0.0016 | 0.138 |
+| ceral_flop_reset, static current (nA) | 0.0053 | 0.0019 | 0.157 |
+| ceral_clock_gate, static current (nA) | 0.0018 | 0.0006 | 0.063 |
 
-At ff and 1.98 V a flip-flop with d held takes 32.71 fF times 1.98 V squared, 0.128 pJ a period, and 0.235 pJ with d toggling. That is twice the 0.067 pJ a period that the design review's finding V3 took for 0.5 um devices. The schematics give 10.4 to 11.3 fF with d held, a third of the extracted figure, because their devices carry no junction area and no wiring.
+At ff and 1.98 V a flip-flop with d held takes 32.74 fF times 1.98 V squared, 0.128 pJ a period, and 0.233 pJ with d toggling. That is twice the 0.067 pJ a period that the design review's finding V3 took for 0.5 um devices. The schematics give 10.5 and 11.2 fF at tt and ff with d held, a third of the extracted figure, because their devices carry no junction area and no wiring. The clock gate's en-high figure includes the latch's one change as en rises inside its window, about 1.5 fF a period.
 
-A hand count of the extracted `ceral_flop` comes close to the figure with d held. Only `clkb` and `clki` swing a full period, each charged once from vdd. `clkb` carries 9.21 fF of wiring capacitance, the sum of the capacitors on it in that run's extracted netlist, the gates of three nfets and three pfets (5.39 fF at 0.61 and 1.18 fF each) and two drains (1.11 fF), 15.7 fF in all. `clki` carries 8.11 fF of wiring, two nfet and two pfet gates (3.60 fF) and two drains, 12.8 fF. The device figures are the single devices' gate and drain capacitance at tt from the operating point in `tests/test_flop.py`, without junction area. The sum, 28.5 fF, is 89 percent of the bench's 32.2 fF at tt. The count leaves out the drains' junction area, the clocked inverters' inner nodes and the current through both devices of a stage while its input moves. The wiring of the two clock nets makes up 61 percent of the count.
+A hand count of the extracted `ceral_flop` comes close to the figure with d held. Only `clkb` and `clki` swing a full period, each charged once from vdd. `clkb` carries 9.21 fF of wiring capacitance, the sum of the capacitors on it in the extracted netlist of the first `signoff run signoff/sar_logic.toml` of this change, the gates of three nfets and three pfets (5.39 fF at 0.61 and 1.18 fF each) and two drains (1.11 fF), 15.7 fF in all. `clki` carries 8.11 fF of wiring, two nfet and two pfet gates (3.60 fF) and two drains, 12.8 fF. The device figures are the single devices' gate and drain capacitance at tt from the operating point in `tests/test_flop.py`, without junction area. The sum, 28.5 fF, is 89 percent of the bench's 32.2 fF at tt. The count leaves out the drains' junction area, the clocked inverters' inner nodes and the current through both devices of a stage while its input moves. The wiring of the two clock nets makes up 61 percent of the count. With en low, the clock gate swings only `clkb`, whose two gates of each kind and two drains count 4.71 fF on the schematic against the bench's 3.82 fF, and about 11.4 fF with the 6.72 fF of its extracted wiring against 11.71 fF.
 
-For the energy rows of the next issue, 50 pJ a conversion at ff is about 390 flip-flop periods with d held. Thirty flip-flops clocked through all 61 periods of a conversion would take 1830, so the clock gate must stop most of them, as the plan says.
+### What the figures mean for the SAR logic
+
+The logic's own rows in `signoff/sar_logic.toml` allow 50 pJ a conversion and 0.1 uA of idle current with the clock running, at every corner. At ff, 50 pJ is about 390 flip-flop periods with d held, and thirty flip-flops clocked through all 61 periods of a conversion would take 1830, so the clock gate must stop most of them, as the plan says.
+
+The idle row is the harder one. At 4 MHz and 1.98 V, 0.1 uA is 12.6 fF switched a period. A flip-flop that sees the clock in idle takes 32.74 fF a period, 0.26 uA, and a clock gate with en low takes 11.81 fF, 94 nA, on its own. The leakage of thirty flip-flops at ff is about 5 nA and does not matter. The plan's idle, in which "only the `start` input stage sees the clock", therefore fails the row with any flip-flop or clock gate of this library as that stage. In idle no cell may switch an inner node with the clock. The clock has to stop at a gate whose output and inner nodes hold while it is disabled, such as a NAND2 with the clock on one input, and its enable from `start` must not cut a clock pulse short. The design review records this as finding V6.
 
 ### Second routes
 
@@ -109,5 +120,7 @@ For the energy rows of the next issue, 50 pJ a conversion at ff is about 390 fli
 | clock_to_output_ns | stand-ins with q rising slower than falling and the reverse, each found within 0.01 ns and the larger taken in either order. On the schematic at tt, q rising in `ceral_flop` against a hand sum of four stages, t = C (VDD / 2) / I with C from the devices' gate and drain capacitance and I the effective current (I_H + I_L) / 2, within a factor of 1.6 either way | `tests/test_flop.py` |
 | reset_wrong_outputs | a stand-in whose reset does nothing | `tests/test_flop.py` |
 | flop_clock_ff, flop_data_ff | stand-ins that draw planted charges a clock edge and a data edge, found within 0.1 percent | `tests/test_flop.py` |
+| clock_gate_off_ff, clock_gate_on_ff | a stand-in clock gate of planted charges found within 0.1 percent, one that ignores en, whose two figures must be equal, and on the schematic at tt the en-low figure against a hand count of `clkb`'s gates and drains, within a factor of 1.5 either way | `tests/test_flop.py` |
+| the three leakages | stand-ins of planted static current found within 0.1 percent | `tests/test_flop.py` |
 
 The hand estimate of the delay from the devices' on-current alone came to about half of the bench's delay, because the 0.6/0.25 um pfet draws 1 uA at half gate drive against 54 uA at full drive, so each stage waits on its input's ramp. The test therefore uses the effective current. It gives 0.484 ns against the schematic's 0.385 ns, a ratio of 0.80.
