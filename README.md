@@ -142,6 +142,7 @@ The run of commit 1083bf8, which put `vbuf_fc`'s kick bench on the extracted cor
 | `tests/test_core_benches.py` | the settle and power benches on planted copies of the core's topology (an s2 switch just past and just inside the settling limit, a slow reset on either side, a planted leak against its hand drift, an open driver, missing and garbled inputs), and the power figure against the charge balance |
 | `tests/test_core_generators.py` | the inverter generator's refusals and netlist, the core generator's refusal without its parts, the buffer generator's refusal of a bad name, each bit's driver against its group, and the frame that the core reads from a driver against the row geometry and with a missing label |
 | `tests/test_convert.py` | the conversion bench on the core's schematic either side of two transitions that the carry bench predicts, and a garbled plant and a missing netlist |
+| `tests/test_small_sensor.py` | the small-sensor bench on stand-ins from `tests/cases/small_sensor/` (a straight line, the worse deviation at 0.3 pF and at 1 pF, an INL of 1.02 and 0.98 LSB, values of seven decimals up to 1012 LSB, a residue of 3.9 LSB above a code of 0 and a step of 2 uV), and a residue of 4.1 LSB, a step of 0.5 uV, a stand-in without `topx` and a garbled one, each of which must fail |
 | `tests/test_sar_bench.py` | the sar bench at tt on the extracted core against the cdac bench's weights within 0.01 units, the loop's code on the bench's record against a transistor-level conversion of the extracted core at 5 pF after the offset at 1 pF (193 and 703 on both sides), and a missing netlist, a garbled netlist and a renamed bit node, each of which must fail |
 | `tests/test_carry.py` | the carry bench on the core's schematic (the core as drawn, 10 fF more on each pin against its hand shift, bit 7 one LSB heavy, 0.35 and 0.15 LSB heavy either side of the quarter-LSB trials, transitions below and above 0 to 6 pF and a carry below 0 pF, a garbled plant and a missing netlist) |
 | `tests/test_carry_residue.py` | the residue variant of the carry bench: its copy of the carry bench's circuit and searches, its generator's refusal of another deck, a missing deck and a wrong call, the core's residues on the schematic inside the quarter-LSB trials, bit 7 one LSB heavy moving its two carries up by 1 LSB and no other, bit 7 three LSB heavy outside the bisection's bracket, a garbled plant and a missing netlist |
