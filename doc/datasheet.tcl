@@ -42,7 +42,8 @@ proc write_text {path text} {
 }
 
 # Read the [[spec]] and [[corner]] blocks of a configuration
-# Each line of such a block must be a key with a number, a string or a boolean.
+# Each line of such a block must be a key with a number, a string or a boolean. A row's at, the
+# conditions that it holds at each corner, is kept as its text.
 proc read_blocks {path kind} {
     set blocks {}
     set inside 0
@@ -67,6 +68,8 @@ proc read_blocks {path kind} {
             dict set block $key [expr {$value eq "true"}]
         } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $text -> key value] && [string is double -strict $value]} {
             dict set block $key $value
+        } elseif {[regexp {^at\s*=\s*\{\s*([^\{\}]*[^\s\{\}])\s*\}$} $text -> value]} {
+            dict set block at $value
         } elseif {![regexp {^(\w+)\s*=\s*[\[\{]} $text]} {
             fail "$path:$number: cannot read '$text' in a \[\[$kind\]\] block"
         }
@@ -78,7 +81,8 @@ proc read_blocks {path kind} {
 }
 
 # Read a run's values by row and corner
-# A value's place is a corner, a corner with the statistic of its samples, or the bounding box.
+# A value's place is a corner, a corner with the statistic of its samples or with a row's at
+# conditions, or the bounding box.
 proc read_values {path} {
     global corners
     set values [dict create]
@@ -97,7 +101,7 @@ proc read_values {path} {
         if {![string is double -strict $value]} {
             fail "$path:$number: the value of $row is '$value', which is not a number"
         }
-        set corner [string trim [lindex [split $where ,] 0]]
+        set corner [lindex [split [string trim [lindex [split $where ,] 0]]] 0]
         if {[string match "the bounding box*" $where]} {
             set corner area
         } elseif {$corner ni $corners} {
@@ -340,6 +344,9 @@ proc row_table {name kinds} {
         set measured [row_values $name $row]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set about [expr {[dict exists $row about] ? [dict get $row about] : ""}]
+        if {[dict exists $row at]} {
+            append about ", at [dict get $row at]"
+        }
         set pending_text [expr {[dict exists $measured pending] ? "not measured: [dict get $measured pending]" : ""}]
         lappend lines "| [dict get $row name] | $about | [limit $row] | [corner_cells $measured $pending_text] | $unit |"
     }
@@ -446,7 +453,10 @@ set crossings [split [string trim [read_text [file join $root doc crossings.csv]
 if {[lindex $crossings 0] ne "bench,figure,crossing,value,run"} {
     fail "doc/crossings.csv does not start with the header bench,figure,crossing,value,run"
 }
-lappend out "## Crossings" "" "Each block's shortest bench was run once outside CI at the four crossings of the specified ranges." ""
+lappend out "## Crossings" "" "Each block's shortest bench was run once outside CI at the four crossings of the specified ranges.\
+    The sar rows come from the behavioural SAR loop of \`benches/sar.tcl\`, which holds the extracted capacitors and no\
+    switches, with 1 pF from each sensor pin to vss. The small_sensor rows are transistor-level conversions on the\
+    extracted core with no pin strays." ""
 lappend out "| bench | figure | crossing | value | run |" "|---|---|---|---|---|"
 foreach line [lrange $crossings 1 end] {
     set fields [csv::split $line]

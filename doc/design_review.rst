@@ -402,3 +402,9 @@ will cover it and says that it is not built. The last column names what covers e
      - The figures are recorded rows of ``signoff/sar_logic.toml`` (``flop_clock_capacitance``,
        ``clock_gate_off_capacitance``) and ``doc/logic.md`` gives them. Not built yet: the logic and the
        energy bench's row ``logic_idle_current``, which stand in ``signoff/pending``.
+   * - V7
+     - At ff, 1.62 V and 85 C with no pin strays, ``topy`` rose above vdd in the MSB trial, and lvt reset
+       pfets gated at vdd drained it. INL was 10.6 LSB.
+     - high
+     - Standard-threshold reset pfets.
+     - Row ``small_sensor_inl`` of ``signoff/cdc.toml``.

@@ -56,6 +56,7 @@ def test_expected_lines(tree, report):
         "| offset | offset over samples | -25 to 25 | -2.317 to 2.756 |  |  | mV |",
         "| systematic_offset | offset without mismatch | -1.25 to 1.25 | 0.06836 | 0.06836 | 0.06836 | mV |",
         "| enob_stretch | the paper's ENOB | at least 9.3 | 9.4 | 9.2 | 9.6 | bit |",
+        "| small_sensor_inl | INL of a small sensor, at vdd = 1.62 | at most 1 | 0.17 | 0.2 | 0.26 | LSB |",
         "| kick_settling | case kick_settling | -0.5 to 0.5 | not measured: the kick deck is not written yet | | | LSB |",
         "- `cdc:faults:case`: listed miss: a case fault",
         "| settle | rail_excursion_v | slow and hot (ss, 1.62 V, 85 C) | 0.07248 | case run |",
@@ -177,6 +178,7 @@ def test_same_twice(tree, report):
     ("no_row", "holds no row enob"),
     ("garbled_value", "which is not a number"),
     ("unknown_corner", "which is no corner of tt, ss and ff"),
+    ("unknown_corner_at", "which is no corner of tt, ss and ff"),
     ("no_picture", "no layout picture"),
     ("no_crossings", "cannot read"),
     ("no_version", "names no version"),
@@ -194,6 +196,8 @@ def test_refused(change, message, tree, report):
         values.write_text(values.read_text().replace("enob,tt,9.4,", "enob,tt,nine,"))
     elif change == "unknown_corner":
         values.write_text(values.read_text().replace("enob,ss,", "enob,typical,"))
+    elif change == "unknown_corner_at":
+        values.write_text(values.read_text().replace("small_sensor_inl,ss vdd=1.62,", "small_sensor_inl,typical vdd=1.62,"))
     elif change == "no_picture":
         (output / "datasheet" / "cdc_core.png").unlink()
     elif change == "no_crossings":

@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 680 -740 0 1 {name=l30 lab=outp}
 C {devices/lab_pin.sym} 680 -720 0 1 {name=l31 lab=outn}
 C {devices/lab_pin.sym} 520 -680 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 520 -660 0 0 {name=l33 lab=vss}
-T {switches of each side: reset to vcm, s2 to the sensor pin, precharge of the pin} 860 -880 0 0 0.3 0.3 {}
+T {switches of each side: reset to vcm, on Y with standard pfets, s2 to the sensor pin, precharge of the pin} 860 -880 0 0 0.3 0.3 {}
 C {ceral_tgate_lvt.sym} 1000 -780 0 0 {name=xrx}
 C {devices/lab_pin.sym} 920 -800 0 0 {name=l34 lab=topx}
 C {devices/lab_pin.sym} 1080 -800 0 1 {name=l35 lab=vcm}
@@ -99,13 +99,50 @@ C {devices/lab_pin.sym} 1220 -670 0 0 {name=l56 lab=s2}
 C {devices/lab_pin.sym} 1380 -670 0 1 {name=l57 lab=s2bx}
 C {devices/lab_pin.sym} 1220 -650 0 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1380 -650 0 1 {name=l59 lab=vss}
-C {ceral_tgate_lvt.sym} 1000 -420 0 0 {name=xry}
-C {devices/lab_pin.sym} 920 -440 0 0 {name=l60 lab=topy}
-C {devices/lab_pin.sym} 1080 -440 0 1 {name=l61 lab=vcm}
-C {devices/lab_pin.sym} 920 -420 0 0 {name=l62 lab=s1}
-C {devices/lab_pin.sym} 1080 -420 0 1 {name=l63 lab=s1by}
-C {devices/lab_pin.sym} 920 -400 0 0 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 1080 -400 0 1 {name=l65 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -420 0 0 {name=MRNY[3:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 980 -450 1020 -450 {lab=topy}
+C {devices/lab_pin.sym} 1020 -450 0 1 {name=lr1 lab=topy}
+N 980 -390 1020 -390 {lab=vcm}
+C {devices/lab_pin.sym} 1020 -390 0 1 {name=lr2 lab=vcm}
+N 980 -420 1020 -420 {lab=vss}
+C {devices/lab_pin.sym} 1020 -420 0 1 {name=lr3 lab=vss}
+N 940 -420 900 -420 {lab=s1}
+C {devices/lab_pin.sym} 900 -420 0 0 {name=lr4 lab=s1}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -420 0 0 {name=MRPY[3:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1160 -450 1200 -450 {lab=topy}
+C {devices/lab_pin.sym} 1200 -450 0 1 {name=lr5 lab=topy}
+N 1160 -390 1200 -390 {lab=vcm}
+C {devices/lab_pin.sym} 1200 -390 0 1 {name=lr6 lab=vcm}
+N 1160 -420 1200 -420 {lab=vdd}
+C {devices/lab_pin.sym} 1200 -420 0 1 {name=lr7 lab=vdd}
+N 1120 -420 1080 -420 {lab=s1by}
+C {devices/lab_pin.sym} 1080 -420 0 0 {name=lr8 lab=s1by}
 C {ceral_tgate_lvt.sym} 1000 -300 0 0 {name=xsy}
 C {devices/lab_pin.sym} 920 -320 0 0 {name=l66 lab=cxn}
 C {devices/lab_pin.sym} 1080 -320 0 1 {name=l67 lab=topy}

@@ -96,12 +96,17 @@ proc ceral::inverter_netlist {name n_width n_length n_fingers p_width p_length p
 # a met2 column of its net in one channel on the left. The nets are generic:
 # top is topx or topy, pin is cxp or cxn, and pre is vref or vss, which the
 # core joins when it places the block for each side.
+#
+# Each side's gates name the threshold of their nfets, then of their pfets.
+# Y's reset pfets are standard because in the MSB trial of a small sensor at
+# low supply topy rises above vdd, and an lvt pfet gated at vdd then drains it
+# into vcm. topx stays under vdd and settles to vcm from above in the reset,
+# where X's lvt pfets carry it at low supply and cold.
 
 namespace eval ceral {
     variable switch_sizes {
-        reset {lvt 1.0 0.5 4}
-        s2 {lvt 1.0 0.5 4}
-        precharge {standard 1.0 0.5 4}
+        x {reset {lvt lvt 1.0 0.5 4} s2 {lvt lvt 1.0 0.5 4} precharge {standard standard 1.0 0.5 4}}
+        y {reset {lvt standard 1.0 0.5 4} s2 {lvt lvt 1.0 0.5 4} precharge {standard standard 1.0 0.5 4}}
     }
     variable switch_columns {
         vss {left 0} vdd {left 1} s1 {left 2} s1b {left 3} s2 {left 4} s2b {left 5}
@@ -117,17 +122,16 @@ proc ceral::alternate {count first second} {
     return $regions
 }
 
-proc ceral::switch_rows {type} {
+proc ceral::switch_rows {type side} {
     variable switch_sizes
     set rows {}
     foreach {key first second gate_n gate_p} {reset top vcm s1 s1b s2 pin top s2 s2b precharge pin pre s1 s1b} {
-        lassign [dict get $switch_sizes $key] flavour width length fingers
-        set suffix [expr {$flavour eq "lvt" ? "_lvt" : ""}]
+        lassign [dict get $switch_sizes $side $key] n_flavour p_flavour width length fingers
         if {$type eq "n"} {
-            set device nfet$suffix
+            set device nfet[expr {$n_flavour eq "lvt" ? "_lvt" : ""}]
             set gate $gate_n
         } else {
-            set device pfet$suffix
+            set device pfet[expr {$p_flavour eq "lvt" ? "_lvt" : ""}]
             set gate $gate_p
         }
         set regions [ceral::alternate $fingers $first $second]
@@ -148,12 +152,12 @@ proc ceral::switch_rows {type} {
     return $rows
 }
 
-proc ceral::core_side {name outdir} {
+proc ceral::core_side {name side outdir} {
     variable channel_margin
     variable switch_columns
     ceral::check_cell_name $name
     ceral::new_cell $name
-    set blocks [list [ceral::switch_rows n] p vss [ceral::switch_rows p] n vdd]
+    set blocks [list [ceral::switch_rows n $side] p vss [ceral::switch_rows p $side] n vdd]
     lassign [ceral::stack_blocks $blocks] lines edge
     set spans [ceral::route_channels $lines $switch_columns [expr {$edge + $channel_margin}]]
     dict for {net place} $switch_columns {
@@ -251,7 +255,10 @@ proc ceral::cdc_core {name outdir} {
     foreach cell $drivers {
         dict set frames $cell [ceral::cell_frame $cell {in out vdd vss}]
     }
-    set spans [ceral::core_side core_side $outdir]
+    set spans [ceral::core_side core_side_x x $outdir]
+    if {[ceral::core_side core_side_y y $outdir] ne $spans} {
+        ceral::fail "the switch blocks of X and Y differ in their columns"
+    }
 
     ceral::new_cell $name
 
@@ -265,8 +272,8 @@ proc ceral::cdc_core {name outdir} {
     ceral::place comparator 0 $yc
 
     # Place a switch block on each side
-    ceral::place core_side [expr {-$core_side_x}] $yc
-    ceral::place core_side $core_side_x $yc 1
+    ceral::place core_side_x [expr {-$core_side_x}] $yc
+    ceral::place core_side_y $core_side_x $yc 1
 
     # Run topx and topy from the exits to the comparator inputs
     foreach sign {-1 1} pad_y {9.225 4.215} {

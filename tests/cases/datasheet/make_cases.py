@@ -49,6 +49,7 @@ def spec(name, figure, unit, about, **limits):
 # Give each corner its current and ENOB, unequal so that a swapped corner shows
 SUPPLY_UA = {"tt": 0.6, "ss": 0.5, "ff": 1.0}
 ENOB = {"tt": 9.4, "ss": 9.2, "ff": 9.6}
+SMALL_SENSOR_INL = {"tt": 0.17, "ss": 0.2, "ff": 0.26}
 
 # Give both buffers the compared rows, unequal by buffer and corner so that a swap shows
 # vbuf_fc's kick_settling is left pending, so that the comparison prints a row not measured.
@@ -115,6 +116,7 @@ def files():
         + spec("systematic_offset", "comparator.offset_mv", "mV", "offset without mismatch", min=-1.25, max=1.25)
         + spec("decision_time", "comparator.decision_ns", "ns", "decision time", max=100)
         + spec("comparator_noise", "comparator.noise_uv", "uV", "input-referred noise", max=310)
+        + spec("small_sensor_inl", "small_sensor.inl_lsb", "LSB", "INL of a small sensor", max=1.0, at="{vdd = 1.62}")
         + '\n[[fault]]\nname = "case"\npatch = "none.patch"\nneeds = [\n    "build/a",\n]\n')
     made.update(buffer_files("vbuf"))
     made.update(buffer_files("vbuf_fc"))
@@ -135,6 +137,7 @@ def files():
         rows.append(f"systematic_offset,{corner},0.0683593,mV,layout")
         rows.append(f"decision_time,{corner},5.07147,ns,layout")
         rows.append(f"comparator_noise,{corner},119.858,uV,layout")
+        rows.append(f"small_sensor_inl,{corner} vdd=1.62,{SMALL_SENSOR_INL[corner]},LSB,layout")
     made["runs/signoff/cdc/spec/values.csv"] = "\n".join(rows) + "\n"
     for name in ("primitives", "cdc", "vbuf", "vbuf_fc"):
         made[f"runs/signoff/{name}/report.json"] = '{"version": "1.6c", "name": "%s"}\n' % name

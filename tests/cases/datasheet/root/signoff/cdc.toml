@@ -26,6 +26,14 @@ max = 310
 unit = "uV"
 about = "input-referred noise"
 
+[[spec]]
+name = "small_sensor_inl"
+figure = "small_sensor.inl_lsb"
+max = 1.0
+at = {vdd = 1.62}
+unit = "LSB"
+about = "INL of a small sensor"
+
 [[fault]]
 name = "case"
 patch = "none.patch"

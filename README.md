@@ -14,7 +14,7 @@ Every cell is drawn by a Tcl procedure with Magic's paint, box, label and port c
 | ceral_mirror_n | `ceral::mirror` | `layout/mirror_n.tcl` | nfet_01v8 mirror 1:4, W = 2 um, L = 1 um per finger, 2 dummies at each end, in a p-tap ring |
 | ceral_mirror_p | `ceral::mirror` | `layout/mirror_p.tcl` | the same in pfet_01v8, in an n-well ring |
 | ceral_tgate | `ceral::tgate` | `layout/tgate.tcl` | nfet_01v8 and pfet_01v8 transmission gate, 4 fingers of 1/0.5 um each |
-| ceral_tgate_lvt | `ceral::tgate` | `layout/tgate_lvt.tcl` | the same in the lvt devices, for the reset and s2 switches |
+| ceral_tgate_lvt | `ceral::tgate` | `layout/tgate_lvt.tcl` | the same in the lvt devices, for the s2 switches |
 | ceral_ptap_ring | `ceral::ptap_ring` | `layout/ptap_ring.tcl` | p-tap ring, 5 by 5 um inside, 0.5 um wide |
 | ceral_nwell_ring | `ceral::nwell_ring` | `layout/nwell_ring.tcl` | n-tap ring in n-well, 5 by 5 um inside, 0.5 um wide |
 | comparator | `ceral::comparator` | `layout/comparator.tcl` | the converter's StrongARM comparator with its SR latch |
@@ -61,18 +61,19 @@ The datasheet `doc/datasheet.md` holds every row with its limit and its figure a
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
-| enob | at least 8.8 bit | 9.26 bit | ss |
-| dnl | at most 0.8 LSB | 0.3789 LSB | ff |
-| inl | at most 1 LSB | 0.355 LSB | ff |
+| enob | at least 8.8 bit | 9.259 bit | ss |
+| dnl | at most 0.8 LSB | 0.3786 LSB | ff |
+| inl | at most 1 LSB | 0.3536 LSB | tt |
 | offset, 3 sigma of 40 samples | -25 to 25 mV | -2.317 to 2.756 mV | tt |
-| supply_current | at most 3 uA | 0.9766 uA | ff |
+| supply_current | at most 3 uA | 0.9792 uA | ff |
 | area | at most 80000 um2 | 73426 um2 | |
 | carry | at most 0 decisions | 0 | every corner |
-| settling | at most 0.5 LSB | 0.07059 LSB | ff |
+| settling | at most 0.5 LSB | 0.07081 LSB | ff |
+| small_sensor_inl (own row), at 1.62 V | at most 1 LSB | 0.2564 LSB | ff |
 | `vbuf` offset (own row), 3 sigma of 40 samples | -10 to 10 mV | -3.798 to 5.43 mV | tt |
-| `vbuf` phase_margin_min (own row) | at least 45 deg | 62.95 deg | ff |
-| front_supply, core, `vbuf` and bias (own row) | at most 3 uA | 2.55 uA | ff |
-| front_supply, core, `vbuf_fc` and bias (own row) | at most 3 uA | 2.757 uA | ff |
+| `vbuf` phase_margin_min (own row) | at least 45 deg | 62.99 deg | ff |
+| front_supply, core, `vbuf` and bias (own row) | at most 3 uA | 2.551 uA | ff |
+| front_supply, core, `vbuf_fc` and bias (own row) | at most 3 uA | 2.76 uA | ff |
 
 The design notes of each block are in `doc/`.
 
@@ -149,10 +150,10 @@ The run of commit 1083bf8, which put `vbuf_fc`'s kick bench on the extracted cor
 | `tests/test_views.py` | the symbol's pins, their order and directions against the subcircuit and the committed LEF, a swapped, a missing and a turned pin planted in each view from `tests/cases/views/`, and a garbled or missing view, each of which must fail |
 | `tests/test_tb_cdc_core.py` | the netlisted test bench at tt at 0.7 and 5.3 pF against `benches/convert.sp` on the same core, and a bench without its array or without its printed code, each of which must fail |
 | `tests/test_verilog.py` | the model's codes at nine sensor values at tt, ss and ff against `analysis/cdc_model.py` with the same weights, from the records of one named run in `tests/cases/verilog/`, the SAR sequence read edge by edge from a VCD (15,375 ns from the sampled start to done), a reset in idle and in bit 5's cycle, a start during the return and during a conversion, which must be ignored, each misuse just past its limit and none just inside or on a clean conversion, the parameter generator's refusals, a missing parameter or header, a garbled sensor line, and Verilator's lint |
-| `tests/test_datasheet.py` | the datasheet generator on the small tree of `tests/cases/datasheet/` (the expected lines, the same datasheet twice, the figure of merit at each corner against a hand calculation from the current, supply and ENOB, the two buffers' table cell by cell against figures planted unequal by buffer and corner), a buffer row missing from either run, a unit that differs in either run, and a missing table, a missing row, a garbled value, an unknown corner, a missing picture, crossing record or version and a short linearity table, each of which must fail |
+| `tests/test_datasheet.py` | the datasheet generator on the small tree of `tests/cases/datasheet/` (the expected lines, the same datasheet twice, the figure of merit at each corner against a hand calculation from the current, supply and ENOB, the two buffers' table cell by cell against figures planted unequal by buffer and corner, a row held at 1.62 V printed with that condition and its own value at each corner), a buffer row missing from either run, a unit that differs in either run, and a missing table, a missing row, a garbled value, an unknown corner with and without a condition, a missing picture, crossing record or version and a short linearity table, each of which must fail |
 | `tests/test_vbuf.py` | the buffer's dc bench on stand-ins 5 mV above and below their input (its sense and scale), a garbled, a wrong and a missing netlist, each of which must fail, each buffer's symbol against its schematic's ports, each buffer's supply against the bias times the mirror ratios, and `vbuf`'s offset sigma over 40 samples against Pelgrom's law from the release 0.1 pair and PMOS mirror |
 | `tests/test_vbuf_loop.py` | the loop bench on planted two-pole loops of 45.69 and 44.75 degrees from `tests/cases/vbuf_loop/`, a loop that never reaches 0 dB, a garbled and a missing stand-in, each of which must fail, and on the schematics of both buffers the gain against an open-loop sweep, the margin against a step's overshoot and against a second-order fit to the whole step, and the unity-gain frequency against gm1/(2 pi Cc). The fit is checked on planted steps and refuses an empty or garbled record. `vbuf_fc`'s overshoot case is a listed miss, since its step does not overshoot |
-| `tests/test_vbuf_kick.py` | the kick bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (against the hand LSB and the sum of the currents), a core that keeps or drops every trial (1023 and 0), a garbled and a missing stand-in, each of which must fail, and the code through each buffer, `vbuf` and `vbuf_fc`, against the conversion bench with the ideal source at 6 and 3 pF |
+| `tests/test_vbuf_kick.py` | the kick bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (against the hand LSB and the sum of the currents), a core that keeps or drops every trial (1023 and 0), a garbled and a missing stand-in, each of which must fail, and the code through each buffer, `vbuf` and `vbuf_fc`, against the conversion bench with the ideal source at 6 and 3 pF, where 6 pF is a listed miss for both, since it lies 0.013 LSB above a transition, inside the kick error |
 | `tests/test_vcm_load.py` | the load variant of the power bench: its copy of the power bench's circuit, the capacitance with s1 closed on the schematic at tt against both arrays by hand, and the generator's refusals and a missing netlist. The conductance bench at ff against an AC admittance, and a missing netlist |
 | `tests/test_buffer_variant.py` | the writer of `vbuf_fc`'s decks: a stand-in deck with two buffers, the decks that `make` wrote against `vbuf`'s, and a deck without a buffer, one with `vbuf` inside an instance line, a missing deck and a bad cell name, each of which must fail |
 | `tests/test_logic_generators.py` | the logic cell and row generators' refusals (a pfet of 0.245 um, an nfet of 0.145 um, fingers of 0.565 um, a ring of 0.405 um, unknown stages, wrong net counts, rail and reserved net names, a stage on its own input, two plain stages on one net, undriven nets, bad ports and names, a row of one cell or of a cell not drawn), each of which must write nothing, legal cells at the smallest sizes with their port labels, and one tap height for every built logic cell |
@@ -171,6 +172,7 @@ A case that fails is kept as a strict expected failure, so pytest reports it as 
 |---|---|
 | `tests/test_characterisation.py::test_pfet_cut_at_vcm` | the standard gate with one of its four pfet fingers cut. At VCM the nfet carries most of the current, so `ron_std_ohm` moves by only 0.13 percent at tt, inside the test's 1 percent. `test_pfet_cut_near_vdd` catches the same cut in `ron_std_high_ohm`, which moves by 33 percent |
 | `tests/test_comparator.py::test_noise_against_hand_formula` | the bench's noise at tt on the schematic is 165.1 uV, 1.59 times the hand formula 4 k T gamma / (g_m T_int) with gamma = 2/3 (103.7 uV), past the test's factor of 1.5. The kit's nfet_01v8 uses tnoimod = 1, and its drain thermal noise alone stands for a gamma of about 1.56 (`doc/hand_analysis.md`, Comparator noise) |
+| `tests/test_vbuf_kick.py::test_code_against_ideal_source[vbuf-6p]` and `[vbuf_fc-6p]` | on the schematics at tt the conversion bench with the ideal source gives 869 at 6 pF, which lies about 0.013 LSB above its 868 to 869 transition, and each buffer's kick error of -0.07 to -0.10 LSB, inside the stretch row's 0.5 LSB, takes the code to 868. At 3 pF both buffers give the ideal 467 |
 
 ## Repository
 

@@ -47,20 +47,21 @@ Binding rows are the customer's specification, own rows the design's, and stretc
 
 | row | what it holds | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
-| enob | effective number of bits, coherent sinusoidal Cx, SAR loop with extracted weights | at least 8.8 | 9.431 | 9.26 | 9.604 | bit |
-| dnl | largest magnitude of DNL, slow Cx ramp | at most 0.8 | 0.3288 | 0.3104 | 0.3789 | LSB |
-| inl | largest magnitude of INL against the end-point line, slow Cx ramp | at most 1 | 0.3534 | 0.2969 | 0.355 | LSB |
+| enob | effective number of bits, coherent sinusoidal Cx, SAR loop with extracted weights | at least 8.8 | 9.431 | 9.259 | 9.604 | bit |
+| dnl | largest magnitude of DNL, slow Cx ramp | at most 0.8 | 0.328 | 0.2994 | 0.3786 | LSB |
+| inl | largest magnitude of INL against the end-point line, slow Cx ramp | at most 1 | 0.3536 | 0.3065 | 0.3528 | LSB |
 | offset | comparator input offset, mean plus and minus three sigma over 40 mismatch samples | -25 to 25 | -2.317 to 2.756 |  |  | mV |
-| supply_current | mean current of the analog core from all its supplies at 10 kS/s | at most 3 | 0.6476 | 0.5744 | 0.9766 | uA |
+| supply_current | mean current of the analog core from all its supplies at 10 kS/s | at most 3 | 0.6485 | 0.5743 | 0.9792 | uA |
 | area | area of the analog core laid out whole | at most 80000 | 73426 | | | um2 |
 | carry | transistor-level bit decisions a quarter LSB either side of each major-carry code that disagree with the model, corrected by the offsets of two reference transitions without a major carry | at most 0 | 0 | 0 | 0 | decisions |
-| settling | differential DAC error at the decision instant after the MSB switches | at most 0.5 | 0.01059 to 0.04881 | 0.008408 to 0.05693 | 0.00382 to 0.07059 | LSB |
+| settling | differential DAC error at the decision instant after the MSB switches | at most 0.5 | 0.01055 to 0.05097 | 0.008471 to 0.05886 | 0.003554 to 0.07081 | LSB |
 
 ### Own rows
 
 | row | what it holds | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
-| return_excursion | largest excursion of topx, topy, cxp or cxn beyond vss or vdd while the DAC returns to sampling, Cx = 6 pF | at most 0.3 | 0.197 | 0.1362 | 0.1873 | V |
+| return_excursion | largest excursion of topx, topy, cxp or cxn beyond vss or vdd while the DAC returns to sampling, Cx = 6 pF | at most 0.3 | 0.1966 | 0.07255 | 0.1971 | V |
+| small_sensor_inl | largest magnitude of INL against the end-point line at the lowest supply, transistor-level conversions of 0, 0.3, 1 and 6 pF with no pin strays, at vdd = 1.62 | at most 1 | 0.1689 | 0.2037 | 0.2564 | LSB |
 | systematic_offset | comparator input offset without mismatch, the drawn asymmetry, within one LSB at 6 pF and ss | -1.25 to 1.25 | 0.06836 | 0.127 | 0.06836 | mV |
 | decision_time | comparator clock edge to output for an input 1.25 mV beyond its offset, the worse sign | at most 100 | 5.071 | 8.143 | 3.887 | ns |
 | comparator_noise | comparator input-referred rms noise, .noise of the input stage over the integration window | at most 310 | 119.9 | 93.97 | 143.7 | uV |
@@ -72,10 +73,10 @@ Binding rows are the customer's specification, own rows the design's, and stretc
 
 | row | what it holds | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
-| enob_stretch | effective number of bits reported by the paper | at least 9.3 | 9.431 | 9.26 | 9.604 | bit |
-| code_gain | code gain against equation (4) with the same corner's unit capacitance | -2 to 2 | -1.422 | -1.591 | 1.272 | % |
+| enob_stretch | effective number of bits reported by the paper | at least 9.3 | 9.431 | 9.259 | 9.604 | bit |
+| code_gain | code gain against equation (4) with the same corner's unit capacitance | -2 to 2 | -1.422 | -1.592 | 1.272 | % |
 | comparator_energy | comparator energy from vdd for one decision, recorded for the power hand calculation | recorded | 1.653 | 1.129 | 2.47 | pJ |
-| dnl_old_mismatch | 3-sigma DNL of the SAR loop under the kit's older MIM mismatch of 2.8 percent um over the side, recorded for the yield risk | recorded | 0.8672 | 0.8726 | 0.8984 | LSB |
+| dnl_old_mismatch | 3-sigma DNL of the SAR loop under the kit's older MIM mismatch of 2.8 percent um over the side, recorded for the yield risk | recorded | 0.8666 | 0.8717 | 0.8984 | LSB |
 
 ## Energy per conversion
 
@@ -83,9 +84,9 @@ E = I VDD / f_s with I the power bench's mean current from vdd, vref and vcm (vc
 
 | corner | I (uA) | VDD (V) | ENOB (bit) | E (pJ) | FOM (fJ per step) |
 |---|---|---|---|---|---|
-| tt | 0.6476 | 1.8 | 9.431 | 116.6 | 168.8 |
-| ss | 0.5744 | 1.62 | 9.26 | 93.06 | 151.8 |
-| ff | 0.9766 | 1.98 | 9.604 | 193.4 | 248.4 |
+| tt | 0.6485 | 1.8 | 9.431 | 116.7 | 169.1 |
+| ss | 0.5743 | 1.62 | 9.259 | 93.04 | 151.8 |
+| ff | 0.9792 | 1.98 | 9.604 | 193.9 | 249.1 |
 
 ## Comparator
 
@@ -111,12 +112,12 @@ Two buffers can drive `vcm` as a unity-gain follower, with `fb` tied to `out`. `
 | figure | unit | vbuf tt | vbuf ss | vbuf ff | vbuf_fc tt | vbuf_fc ss | vbuf_fc ff |
 |---|---|---|---|---|---|---|---|
 | current of the buffer and its bias | uA | 1.507 | 1.495 | 1.519 | 1.704 | 1.672 | 1.729 |
-| current of core, buffer and bias | uA | 2.125 | 2.175 | 2.55 | 2.322 | 2.351 | 2.757 |
+| current of core, buffer and bias | uA | 2.125 | 2.079 | 2.551 | 2.322 | 2.257 | 2.76 |
 | loop gain, the worse of s1 high and low | dB | 77.14 | 76.79 | 74.73 | 113.1 | 113.8 | 110.5 |
-| phase margin, s1 high | deg | 69.62 | 78.75 | 62.95 | 75.5 | 82.91 | 68.93 |
+| phase margin, s1 high | deg | 69.69 | 80.93 | 62.99 | 75.55 | 84.5 | 68.95 |
 | phase margin, s1 low | deg | 112.1 | 126.3 | 102.9 | 109.1 | 119.9 | 100.7 |
-| unity-gain frequency, the lower of s1 high and low | kHz | 149.7 | 173.9 | 138.1 | 122.2 | 146.9 | 111.6 |
-| kick error at the end of sampling | LSB | -0.09248 | -0.1894 | -0.2481 | -0.1801 | -0.241 | -0.3661 |
+| unity-gain frequency, the lower of s1 high and low | kHz | 149.6 | 169.7 | 138.1 | 122.2 | 143.1 | 111.6 |
+| kick error at the end of sampling | LSB | -0.07484 | -0.02156 | -0.2212 | -0.1623 | -0.07251 | -0.3454 |
 | offset, mean less and plus 3 sigma of 40 samples | mV | -3.798 to 5.43 |  |  | -5.016 to 5.21 |  |  |
 | area | um2 | 3146 | | | 6191 | | |
 
@@ -124,38 +125,38 @@ Two buffers can drive `vcm` as a unity-gain follower, with `fb` tied to `out`. `
 
 | row | what it holds | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
-| kick_settling | reference error at the end of sampling under the DAC switching kick | -0.5 to 0.5 | -0.09248 | -0.1894 | -0.2481 | LSB |
+| kick_settling | reference error at the end of sampling under the DAC switching kick | -0.5 to 0.5 | -0.07484 | -0.02156 | -0.2212 | LSB |
 | loop_gain | DC loop gain measured by a loop probe | at least 60 | 77.14 | 76.79 | 74.73 | dB |
-| phase_margin | phase margin measured by a loop probe | at least 60 | 69.62 | 78.75 | 62.95 | deg |
+| phase_margin | phase margin measured by a loop probe | at least 60 | 69.69 | 80.93 | 62.99 | deg |
 | offset | follower offset, out less vin at 0.9 V, mean plus and minus three sigma over 40 mismatch samples | -10 to 10 | -3.798 to 5.43 |  |  | mV |
 | supply | current of the buffer and its bias alone, recorded; front_supply holds the core and buffer together | recorded | 1.507 | 1.495 | 1.519 | uA |
-| phase_margin_min | phase margin of the loop with the core as its load, the worse of s1 high and low | at least 45 | 69.62 | 78.75 | 62.95 | deg |
-| front_supply | mean current of core, buffer and bias over the kick bench's second period, the analog core's limit with its buffer | at most 3 | 2.125 | 2.175 | 2.55 | uA |
-| phase_margin_high | phase margin of the loop with s1 high, recorded for the comparison of the two buffers | recorded | 69.62 | 78.75 | 62.95 | deg |
+| phase_margin_min | phase margin of the loop with the core as its load, the worse of s1 high and low | at least 45 | 69.69 | 80.93 | 62.99 | deg |
+| front_supply | mean current of core, buffer and bias over the kick bench's second period, the analog core's limit with its buffer | at most 3 | 2.125 | 2.079 | 2.551 | uA |
+| phase_margin_high | phase margin of the loop with s1 high, recorded for the comparison of the two buffers | recorded | 69.69 | 80.93 | 62.99 | deg |
 | phase_margin_low | phase margin of the loop with s1 low, recorded for the comparison of the two buffers | recorded | 112.1 | 126.3 | 102.9 | deg |
-| unity | unity-gain frequency of the loop, the lower of s1 high and low, recorded | recorded | 149.7 | 173.9 | 138.1 | kHz |
+| unity | unity-gain frequency of the loop, the lower of s1 high and low, recorded | recorded | 149.6 | 169.7 | 138.1 | kHz |
 | area | bounding box of the buffer, recorded | recorded | 3146 | | | um2 |
 
 ### Rows of vbuf_fc
 
 | row | what it holds | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|---|
-| kick_settling | reference error at the end of sampling under the DAC switching kick | -0.5 to 0.5 | -0.1801 | -0.241 | -0.3661 | LSB |
+| kick_settling | reference error at the end of sampling under the DAC switching kick | -0.5 to 0.5 | -0.1623 | -0.07251 | -0.3454 | LSB |
 | loop_gain | DC loop gain measured by a loop probe | at least 60 | 113.1 | 113.8 | 110.5 | dB |
-| phase_margin | phase margin measured by a loop probe | at least 60 | 75.5 | 82.91 | 68.93 | deg |
+| phase_margin | phase margin measured by a loop probe | at least 60 | 75.55 | 84.5 | 68.95 | deg |
 | offset | follower offset, out less vin at 0.9 V, mean plus and minus three sigma over 40 mismatch samples | -10 to 10 | -5.016 to 5.21 |  |  | mV |
 | supply | current of the buffer and its bias alone, recorded beside vbuf's; front_supply holds the core and buffer together | recorded | 1.704 | 1.672 | 1.729 | uA |
 | loop_gain_min | DC loop gain with the core as its load, the worse of s1 high and low, which the folded cascode is for | at least 60 | 113.1 | 113.8 | 110.5 | dB |
-| phase_margin_min | phase margin of the loop with the core as its load, the worse of s1 high and low | at least 45 | 75.5 | 82.91 | 68.93 | deg |
-| front_supply | mean current of core, buffer and bias over the kick bench's second period, the analog core's limit with its buffer | at most 3 | 2.322 | 2.351 | 2.757 | uA |
-| phase_margin_high | phase margin of the loop with s1 high, recorded for the comparison of the two buffers | recorded | 75.5 | 82.91 | 68.93 | deg |
+| phase_margin_min | phase margin of the loop with the core as its load, the worse of s1 high and low | at least 45 | 75.55 | 84.5 | 68.95 | deg |
+| front_supply | mean current of core, buffer and bias over the kick bench's second period, the analog core's limit with its buffer | at most 3 | 2.322 | 2.257 | 2.76 | uA |
+| phase_margin_high | phase margin of the loop with s1 high, recorded for the comparison of the two buffers | recorded | 75.55 | 84.5 | 68.95 | deg |
 | phase_margin_low | phase margin of the loop with s1 low, recorded for the comparison of the two buffers | recorded | 109.1 | 119.9 | 100.7 | deg |
-| unity | unity-gain frequency of the loop, the lower of s1 high and low, recorded | recorded | 122.2 | 146.9 | 111.6 | kHz |
+| unity | unity-gain frequency of the loop, the lower of s1 high and low, recorded | recorded | 122.2 | 143.1 | 111.6 | kHz |
 | area | bounding box of the buffer, recorded | recorded | 6191 | | | um2 |
 
 ## Crossings
 
-Each block's shortest bench was run once outside CI at the four crossings of the specified ranges.
+Each block's shortest bench was run once outside CI at the four crossings of the specified ranges. The sar rows come from the behavioural SAR loop of `benches/sar.tcl`, which holds the extracted capacitors and no switches, with 1 pF from each sensor pin to vss. The small_sensor rows are transistor-level conversions on the extracted core with no pin strays.
 
 | bench | figure | crossing | value | run |
 |---|---|---|---|---|
@@ -203,98 +204,102 @@ Each block's shortest bench was run once outside CI at the four crossings of the
 | comparator | energy_pj | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 1.43 | release 0.2, signoff sim with the crossings as corners, no mismatch |
 | comparator | energy_pj | slow with low R and C (ss, 1.62 V, -40 C) | 1.13 | release 0.2, signoff sim with the crossings as corners, no mismatch |
 | comparator | energy_pj | fast with high R and C (ff, 1.98 V, 85 C) | 2.47 | release 0.2, signoff sim with the crossings as corners, no mismatch |
-| settle | error_lsb, worst | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.067 | release 0.2 repairs, signoff sim with the crossings as corners |
-| settle | error_lsb, worst | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.071 | release 0.2 repairs, signoff sim with the crossings as corners |
-| settle | error_lsb, worst | slow with low R and C (ss, 1.62 V, -40 C) | 0.077 | release 0.2 repairs, signoff sim with the crossings as corners |
-| settle | error_lsb, worst | fast with high R and C (ff, 1.98 V, 85 C) | 0.054 | release 0.2 repairs, signoff sim with the crossings as corners |
-| settle | rail_excursion_v | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.072 | release 0.2 repairs, signoff sim with the crossings as corners |
-| settle | rail_excursion_v | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.044 | release 0.2 repairs, signoff sim with the crossings as corners |
-| settle | rail_excursion_v | slow with low R and C (ss, 1.62 V, -40 C) | 0.148 | release 0.2 repairs, signoff sim with the crossings as corners |
-| settle | rail_excursion_v | fast with high R and C (ff, 1.98 V, 85 C) | 0.226 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | enob | slow and hot (ss, 1.62 V, 85 C, high R and C) | 9.242 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | enob | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 9.569 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | enob | slow with low R and C (ss, 1.62 V, -40 C) | 9.605 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | enob | fast with high R and C (ff, 1.98 V, 85 C) | 9.268 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_max_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.313 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_max_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.365 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_max_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.334 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_max_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.309 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | inl_max_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.302 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | inl_max_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.367 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | inl_max_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.357 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | inl_max_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.358 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | gain_error_pct | slow and hot (ss, 1.62 V, 85 C, high R and C) | -1.59 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | gain_error_pct | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 1.55 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | gain_error_pct | slow with low R and C (ss, 1.62 V, -40 C) | -1.54 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | gain_error_pct | fast with high R and C (ff, 1.98 V, 85 C) | -1.31 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_old_mismatch_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.877 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_old_mismatch_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.894 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_old_mismatch_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.866 | release 0.2 repairs, signoff sim with the crossings as corners |
-| sar | dnl_old_mismatch_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.859 | release 0.2 repairs, signoff sim with the crossings as corners |
+| settle | error_lsb, worst | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.067 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| settle | error_lsb, worst | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.072 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| settle | error_lsb, worst | slow with low R and C (ss, 1.62 V, -40 C) | 0.076 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| settle | error_lsb, worst | fast with high R and C (ff, 1.98 V, 85 C) | 0.054 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| settle | rail_excursion_v | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.023 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| settle | rail_excursion_v | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.05 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| settle | rail_excursion_v | slow with low R and C (ss, 1.62 V, -40 C) | 0.141 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| settle | rail_excursion_v | fast with high R and C (ff, 1.98 V, 85 C) | 0.229 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | enob | slow and hot (ss, 1.62 V, 85 C, high R and C) | 9.241 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | enob | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 9.569 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | enob | slow with low R and C (ss, 1.62 V, -40 C) | 9.605 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | enob | fast with high R and C (ff, 1.98 V, 85 C) | 9.268 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_max_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.306 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_max_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.372 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_max_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.341 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_max_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.31 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | inl_max_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.301 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | inl_max_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.364 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | inl_max_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.359 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | inl_max_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.358 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | gain_error_pct | slow and hot (ss, 1.62 V, 85 C, high R and C) | -1.59 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | gain_error_pct | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 1.54 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | gain_error_pct | slow with low R and C (ss, 1.62 V, -40 C) | -1.54 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | gain_error_pct | fast with high R and C (ff, 1.98 V, 85 C) | -1.31 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_old_mismatch_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.878 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_old_mismatch_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.899 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_old_mismatch_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.869 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| sar | dnl_old_mismatch_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.859 | Y's reset pfets standard, signoff sim with the crossings as corners |
+| small_sensor | inl_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.239 | Y's reset pfets standard, signoff sim with the crossings as corners, no pin strays |
+| small_sensor | inl_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.256 | Y's reset pfets standard, signoff sim with the crossings as corners, no pin strays |
+| small_sensor | inl_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.222 | Y's reset pfets standard, signoff sim with the crossings as corners, no pin strays |
+| small_sensor | inl_lsb | fast with high R and C (ff, 1.98 V, 85 C) | 0.202 | Y's reset pfets standard, signoff sim with the crossings as corners, no pin strays |
 | vbuf dc | offset_mv mean minus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.06 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | offset_mv mean plus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | 5.94 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 1.507 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | gain_db | slow and hot (ss, 1.62 V, 85 C, high R and C) | 76.7 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | unity_khz | slow and hot (ss, 1.62 V, 85 C, high R and C) | 118.4 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | phase_margin_deg | slow and hot (ss, 1.62 V, 85 C, high R and C) | 74.3 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | error_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | -0.164 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 2.107 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | slow and hot (ss, 1.62 V, 85 C, high R and C) | 76.7 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | unity_khz | slow and hot (ss, 1.62 V, 85 C, high R and C) | 117.6 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | phase_margin_deg | slow and hot (ss, 1.62 V, 85 C, high R and C) | 74.7 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | error_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.072 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 2.107 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 | vbuf dc | offset_mv mean minus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -3.93 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | offset_mv mean plus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 6.07 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 1.519 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | gain_db | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 73.6 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | unity_khz | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 138.4 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | phase_margin_deg | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 63.9 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | error_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -0.483 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 2.248 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 73.6 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | unity_khz | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 138 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | phase_margin_deg | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 64.1 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | error_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -0.327 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 2.253 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 | vbuf dc | offset_mv mean minus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | -3.82 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | offset_mv mean plus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | 5.14 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 1.495 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | gain_db | slow with low R and C (ss, 1.62 V, -40 C) | 76.8 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | unity_khz | slow with low R and C (ss, 1.62 V, -40 C) | 196.6 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | phase_margin_deg | slow with low R and C (ss, 1.62 V, -40 C) | 69.1 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | error_lsb | slow with low R and C (ss, 1.62 V, -40 C) | -0.039 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 2.05 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | slow with low R and C (ss, 1.62 V, -40 C) | 76.8 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | unity_khz | slow with low R and C (ss, 1.62 V, -40 C) | 193 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | phase_margin_deg | slow with low R and C (ss, 1.62 V, -40 C) | 70.9 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | error_lsb | slow with low R and C (ss, 1.62 V, -40 C) | 0.006 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 2.052 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 | vbuf dc | offset_mv mean minus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | -4 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | offset_mv mean plus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | 5.99 | release 0.3 buffer, signoff sim with the crossings as corners |
 | vbuf dc | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 1.519 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | gain_db | fast with high R and C (ff, 1.98 V, 85 C) | 74.7 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | unity_khz | fast with high R and C (ff, 1.98 V, 85 C) | 116.4 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf loop | phase_margin_deg | fast with high R and C (ff, 1.98 V, 85 C) | 71 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | error_lsb | fast with high R and C (ff, 1.98 V, 85 C) | -0.305 | release 0.3 buffer, signoff sim with the crossings as corners |
-| vbuf kick | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 2.584 | release 0.3 buffer, signoff sim with the crossings as corners |
+| vbuf loop | gain_db | fast with high R and C (ff, 1.98 V, 85 C) | 74.7 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | unity_khz | fast with high R and C (ff, 1.98 V, 85 C) | 116.4 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf loop | phase_margin_deg | fast with high R and C (ff, 1.98 V, 85 C) | 71.1 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | error_lsb | fast with high R and C (ff, 1.98 V, 85 C) | -0.284 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf kick | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 2.583 | release 0.3 buffer, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 | vbuf_fc dc | offset_mv mean minus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.94 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | offset_mv mean plus 3 sigma | slow and hot (ss, 1.62 V, 85 C, high R and C) | 5.17 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 1.698 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | gain_db | slow and hot (ss, 1.62 V, 85 C, high R and C) | 112.1 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | unity_khz | slow and hot (ss, 1.62 V, 85 C, high R and C) | 96.1 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | phase_margin_deg | slow and hot (ss, 1.62 V, 85 C, high R and C) | 79.7 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | error_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | -0.088 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 2.297 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | slow and hot (ss, 1.62 V, 85 C, high R and C) | 112.1 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | unity_khz | slow and hot (ss, 1.62 V, 85 C, high R and C) | 95.5 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | phase_margin_deg | slow and hot (ss, 1.62 V, 85 C, high R and C) | 80 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | error_lsb | slow and hot (ss, 1.62 V, 85 C, high R and C) | 0.117 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | supply_ua | slow and hot (ss, 1.62 V, 85 C, high R and C) | 2.297 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 | vbuf_fc dc | offset_mv mean minus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -4.91 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | offset_mv mean plus 3 sigma | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 5.15 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 1.712 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | gain_db | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 110.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | unity_khz | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 111.5 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | phase_margin_deg | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 68.7 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | error_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -0.158 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 2.446 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 110.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | unity_khz | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 111.2 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | phase_margin_deg | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 68.8 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | error_lsb | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 0.019 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | supply_ua | fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 2.442 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 | vbuf_fc dc | offset_mv mean minus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | -4.73 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | offset_mv mean plus 3 sigma | slow with low R and C (ss, 1.62 V, -40 C) | 4.83 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 1.672 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | gain_db | slow with low R and C (ss, 1.62 V, -40 C) | 114 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | unity_khz | slow with low R and C (ss, 1.62 V, -40 C) | 161.2 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | phase_margin_deg | slow with low R and C (ss, 1.62 V, -40 C) | 72.4 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | error_lsb | slow with low R and C (ss, 1.62 V, -40 C) | -0.187 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 2.229 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | slow with low R and C (ss, 1.62 V, -40 C) | 114.1 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | unity_khz | slow with low R and C (ss, 1.62 V, -40 C) | 158.2 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | phase_margin_deg | slow with low R and C (ss, 1.62 V, -40 C) | 73.6 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | error_lsb | slow with low R and C (ss, 1.62 V, -40 C) | -0.079 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | supply_ua | slow with low R and C (ss, 1.62 V, -40 C) | 2.229 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 | vbuf_fc dc | offset_mv mean minus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | -5.32 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | offset_mv mean plus 3 sigma | fast with high R and C (ff, 1.98 V, 85 C) | 5.62 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
 | vbuf_fc dc | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 1.729 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | gain_db | fast with high R and C (ff, 1.98 V, 85 C) | 110.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | unity_khz | fast with high R and C (ff, 1.98 V, 85 C) | 95.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc loop | phase_margin_deg | fast with high R and C (ff, 1.98 V, 85 C) | 77.9 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | error_lsb | fast with high R and C (ff, 1.98 V, 85 C) | -0.077 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
-| vbuf_fc kick | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 2.794 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners |
+| vbuf_fc loop | gain_db | fast with high R and C (ff, 1.98 V, 85 C) | 110.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | unity_khz | fast with high R and C (ff, 1.98 V, 85 C) | 95.3 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc loop | phase_margin_deg | fast with high R and C (ff, 1.98 V, 85 C) | 77.9 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | error_lsb | fast with high R and C (ff, 1.98 V, 85 C) | -0.065 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
+| vbuf_fc kick | supply_ua | fast with high R and C (ff, 1.98 V, 85 C) | 2.793 | release 0.4 buffer vbuf_fc, signoff sim with the crossings as corners, on the core with Y's reset pfets standard |
 
 ## Open items and listed misses
 
@@ -308,8 +313,8 @@ These rows of `signoff/pending` stand, so no release is signed off while they do
 ### Release 0.2, converter core
 
 - `cdc:faults:comparator_double_width`: listed miss, out of reach in three runs: the inp device at twice its width (32 fingers against 16), mean minus and plus 3 sigma of 40 mismatch samples: run 1, -15.86 to -10.49 mV at tt (sigma 0.90 mV); run 2, -12.97 to -7.61 mV at ss and -18.83 to -13.46 mV at ff (sigma 0.89 and 0.90 mV); run 3, -15.73 to -11.06 mV at tt with seed 7 (sigma 0.78 mV); all lie inside spec:offset's 25 mV, which the worst run would fail only with a sigma near 3 mV at ff, over three times the drawn comparator's, so the design is not made weaker to catch it; comparator_double_width_systematic catches the same patch at -13.25, -10.38 and -16.22 mV against 1.25 mV at tt, ss and ff
-- `cdc:faults:bit7_driver_half`: listed miss, out of reach in three runs: the third review's random draw, bit 7's drivers of both arrays at half size (ceral_driver2 for ceral_driver4), passes LVS and every row; run 1, the settle bench on the faulted core, return_excursion 0.239, 0.163 and 0.237 V at tt, ss and ff against 0.197, 0.136 and 0.187 V clean and 0.3 V allowed, and settling 0.054, 0.061 and 0.071 LSB against 0.049, 0.057 and 0.071 LSB clean; run 2, the carry bench, 0 wrong decisions at every corner; run 3, make carry-residue, the 127 to 128 residue at -0.083, -0.085 and -0.085 LSB against -0.009, +0.001 and -0.024 LSB clean, inside the trials' 0.25 LSB; the best figure is return_excursion's 0.239 V at tt, and no row is set to catch it, since each limit is the specification's and the fault leaves the converter within all of them
-- `cdc:faults:lvt_switches_half`: listed miss, out of reach in three runs: the fourth review's random draw, the reset and s2 switches at half width (2 fingers a device for 4, in ceral_tgate_lvt and the core's reset and s2 rows alike), passes LVS and every binding and own row; run 1, the settle bench on the faulted core, settling 0.065, 0.229 and 0.062 LSB at tt, ss and ff against 0.5 allowed, and return_excursion 0.263, 0.175 and 0.269 V against 0.3 V; run 2, the carry bench, 0 wrong decisions at every corner; run 3, the kick bench of signoff/vbuf.toml, error -0.204, -0.517 and -0.165 LSB, which misses only the stretch row kick_settling at ss, and front_supply 2.12, 2.08 and 2.55 uA; the best figure for the entry's row is settling's 0.229 LSB at ss, and no row is set to catch it, since each limit is the specification's and the fault leaves the converter within all of them
+- `cdc:faults:bit7_driver_half`: listed miss, out of reach in three runs: the third review's random draw, bit 7's drivers of both arrays at half size (ceral_driver2 for ceral_driver4), passes LVS and every row; run 1, the settle bench on the faulted core, return_excursion 0.239, 0.099 and 0.243 V at tt, ss and ff against 0.197, 0.073 and 0.197 V clean and 0.3 V allowed, and settling 0.054, 0.061 and 0.071 LSB against 0.051, 0.059 and 0.071 LSB clean; run 2, the carry bench, 0 wrong decisions at every corner; run 3, make carry-residue, the 127 to 128 residue at -0.077, -0.087 and -0.075 LSB against -0.015, -0.001 and -0.026 LSB clean, inside the trials' 0.25 LSB; the best figure is return_excursion's 0.243 V at ff, and no row is set to catch it, since each limit is the specification's and the fault leaves the converter within all of them
+- `cdc:faults:lvt_switches_half`: listed miss, out of reach in three runs: the fourth review's random draw, the reset and s2 switches at half width (2 fingers a device for 4, in ceral_tgate_lvt, in Y's reset devices and in the core's reset and s2 rows alike), passes LVS and, in the runs below, the settling, return_excursion, carry, kick_settling and front_supply rows; run 1, the settle bench on the faulted core, settling 0.065, 0.229 and 0.062 LSB at tt, ss and ff against 0.5 allowed, and return_excursion 0.250, 0.128 and 0.270 V against 0.3 V; run 2, the carry bench, 0 wrong decisions at every corner; run 3, the kick bench of signoff/vbuf.toml, error -0.163, -0.189 and -0.125 LSB and front_supply 2.12, 2.08 and 2.55 uA, within both rows; the best figure for the entry's row is settling's 0.229 LSB at ss, and no row is set to catch it, since each limit is the specification's and the fault stays within every row that was run
 
 ### Release 0.4, the SAR logic (issue 29 the cells, issue 30 the schematic and benches, issue 31 the layout)
 

@@ -4,31 +4,31 @@
 
 `benches/sar.tcl` runs once per corner under `signoff` on the extracted core and feeds `analysis/sar.py`. The weights of X and Y, the `mid` parasitic and coupling come from the capacitors of the extracted netlist, with the MIM value of a one-device run at the corner, by the cdac bench's definitions. The pin parasitics and the top-plate parasitics come from charges on the core, the comparator's noise from `.noise` of the input stage copied from the netlist at the core's integration bias, and the leakage drift as the settle bench takes it. The bench adds the specified 1 pF to each pin, writes `sar_input.txt` into its run folder as the record of what the loop was fed, and runs the loop with 40 mismatch samples, the offset at plus and minus 25 mV, the coherent sine and the ramp. It runs the loop again under the kit's older MIM mismatch of 2.8 percent um over the side for the recorded `dnl_old_mismatch_lsb`. It stops on a netlist it can't read, a node without capacitance, a failed simulation, and a noise that is zero or not a number.
 
-This is the measured table from `signoff run signoff/cdc.toml --only drc,lvs,pex,spec` with the mid nodes started at VCM (`doc/core.md`, The core's benches).
+This is the measured table from `signoff run signoff/cdc.toml` with the mid nodes started at VCM (`doc/core.md`, The core's benches).
 
 | figure | tt | ss | ff | limit | worst margin |
 |---|---|---|---|---|---|
-| enob (mean less 3 sigma) | 9.431 | 9.260 | 9.604 | at least 8.8 bit | 0.46 bit at ss |
-| dnl_max_lsb (mean plus 3 sigma) | 0.329 | 0.310 | 0.379 | at most 0.8 LSB | 0.42 LSB at ff |
-| inl_max_lsb (mean plus 3 sigma) | 0.353 | 0.297 | 0.355 | at most 1.0 LSB | 0.65 LSB at ff |
+| enob (mean less 3 sigma) | 9.432 | 9.259 | 9.604 | at least 8.8 bit | 0.46 bit at ss |
+| dnl_max_lsb (mean plus 3 sigma) | 0.328 | 0.299 | 0.379 | at most 0.8 LSB | 0.42 LSB at ff |
+| inl_max_lsb (mean plus 3 sigma) | 0.354 | 0.307 | 0.353 | at most 1.0 LSB | 0.65 LSB at tt |
 | gain_error_pct against equation (4) | -1.42 | -1.59 | +1.27 | within 2 percent (stretch) | 0.41 percent at ss |
-| enob against the paper's 9.3 bit | 9.431 | 9.260 | 9.604 | at least 9.3 (stretch) | missed at ss by 0.04 bit |
-| dnl_old_mismatch_lsb | 0.867 | 0.873 | 0.898 | recorded (stretch) | |
+| enob against the paper's 9.3 bit | 9.432 | 9.259 | 9.604 | at least 9.3 (stretch) | missed at ss by 0.04 bit |
+| dnl_old_mismatch_lsb | 0.867 | 0.872 | 0.898 | recorded (stretch) | |
 | noise_uv | 114.8 | 92.5 | 136.1 | | |
-| drift_uv_per_bit | +0.189 | -0.147 | +1.36 | | |
-| top-plate parasitic of X (fF) | 169.1 | 168.0 | 168.9 | | |
-| pin parasitic of cxp (fF), before the 1 pF | 30.6 | 31.1 | 31.0 | | |
+| drift_uv_per_bit | +0.159 | -0.907 | +1.30 | | |
+| top-plate parasitic of X (fF) | 169.1 | 167.9 | 168.8 | | |
+| pin parasitic of cxp (fF), before the 1 pF | 30.6 | 31.2 | 31.0 | | |
 
 Before the start, the drift deck's transient start gave -0.166, -0.640 and +1.61 uV a bit, the top-plate parasitic of X read 164.2 fF at ss, and the DNL read 0.320, 0.304 and 0.380 LSB. The drift and the top-plate charge both follow the comparator's input stage, which relaxes slowly with the clock low (below). The other figures moved by under 0.004 in their printed units.
 
-The bench was run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. No binding row misses there.
+The bench was run once outside CI at the four crossings, with `signoff sim` on a copy of the configuration in `build/` that adds them as corners. No binding row misses there. The loop holds capacitors and no switches, with 1 pF on each sensor pin, so the small sensor without strays is held by the transistor-level small_sensor bench instead (`doc/core.md`, The core's benches).
 
 | crossing | enob | dnl_max_lsb | inl_max_lsb | gain_error_pct | dnl_old_mismatch_lsb |
 |---|---|---|---|---|---|
-| slow and hot (ss, 1.62 V, 85 C, high R and C) | 9.242 | 0.313 | 0.302 | -1.59 | 0.877 |
-| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 9.569 | 0.365 | 0.367 | +1.55 | 0.894 |
-| slow with low R and C (ss, 1.62 V, -40 C) | 9.605 | 0.334 | 0.357 | -1.54 | 0.866 |
-| fast with high R and C (ff, 1.98 V, 85 C) | 9.268 | 0.309 | 0.358 | -1.31 | 0.859 |
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | 9.241 | 0.306 | 0.301 | -1.59 | 0.878 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | 9.569 | 0.372 | 0.364 | +1.54 | 0.899 |
+| slow with low R and C (ss, 1.62 V, -40 C) | 9.605 | 0.341 | 0.359 | -1.54 | 0.869 |
+| fast with high R and C (ff, 1.98 V, 85 C) | 9.268 | 0.310 | 0.358 | -1.31 | 0.859 |
 
 The bench also keeps the codes of the sine (`sine_codes_plus_25mv.txt`, `sine_codes_minus_25mv.txt`) and of the ramp (`ramp_codes_*.txt`, Cx in farads and the code) in its run folder, from the measured weights without mismatch, for the datasheet's spectrum and DNL and INL plots.
 

@@ -77,8 +77,8 @@ Figures from `signoff run signoff/vbuf.toml` on the extracted buffer and core:
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | gain_db | 77.1 | 76.8 | 74.7 | at least 60, stretch |
-| unity_khz | 149.7 | 173.9 | 138.1 | |
-| phase_margin_deg, s1 high | 69.6 | 78.8 | 63.0 | at least 60, stretch, and 45, own |
+| unity_khz | 149.6 | 169.7 | 138.1 | |
+| phase_margin_deg, s1 high | 69.7 | 80.9 | 63.0 | at least 60, stretch, and 45, own |
 | phase_margin_deg, s1 low | 112.1 | 126.3 | 102.9 | |
 
 The gain at ff is lowest with s1 high, where the core's off devices load `out` with about 100 nS. With s1 low the resistor's zero lifts the phase above 90 degrees before the loop reaches 0 dB. The fault `miller_cap_removed` (`tests/faults/vbuf_miller_cap_removed.patch`, the capacitor taken out of the layout generator and the schematic) drives the margin to -39.1 to -34.3 degrees, and `phase_margin_min` catches it.
@@ -91,7 +91,7 @@ The gain at ff is lowest with s1 high, where the core's off devices load `out` w
 |---|---|---|---|---|
 | gain_db | open-loop DC sweep of `fb` by 1 uV each side of the closed-loop point, with the core on `out` | 77.14 | 77.14 | 1 dB |
 | phase margin, s1 high (deg) | overshoot of a 1 mV input step, 1.59 percent, through the second-order relation between damping and margin | 69.7 | 72.4 | 7.5 degrees |
-| unity_khz | gm1/(2 pi Cc), with gm1 = 1.331 uS from the operating point and Cc = 1.166 pF from the kit's formula | 181.6 | 159.1 | 30 percent |
+| unity_khz | gm1/(2 pi Cc), with gm1 = 1.331 uS from the operating point and Cc = 1.166 pF from the kit's formula | 181.6 | 159.0 | 30 percent |
 
 The test also runs the bench on planted two-pole loops in `tests/cases/vbuf_loop/`, whose margins of 45.69 and 44.75 degrees it computes exactly. The bench gives 45.70 and 44.76 degrees. A loop whose gain never reaches 0 dB, a garbled stand-in and a missing one each stop the bench with an error.
 
@@ -103,11 +103,11 @@ Figures from `signoff run signoff/vbuf.toml` on the extracted buffer and core:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| error_lsb | -0.092 | -0.189 | -0.248 | within 0.5, stretch (`kick_settling`) |
-| supply_ua | 2.125 | 2.175 | 2.550 | at most 3, own (`front_supply`) |
-| code at 6 pF | 830 | 736 | 943 | |
+| error_lsb | -0.075 | -0.022 | -0.221 | within 0.5, stretch (`kick_settling`) |
+| supply_ua | 2.125 | 2.079 | 2.551 | at most 3, own (`front_supply`) |
+| code at 6 pF | 830 | 735 | 943 | |
 
-`tests/test_vbuf_kick.py` runs the bench at tt on the schematics at 6 and 3 pF and finds the conversion bench's codes with the ideal source, 868 and 467, through the buffer as well, with errors of -0.085 and -0.074 LSB. It also runs the bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (2.80 and 3.01 uA in all), and the bench gives those figures and the hand LSB of 1.28674 mV. A stand-in core that keeps every trial gives 1023 and one that drops every trial gives 0, and a garbled or missing stand-in stops the bench.
+`tests/test_vbuf_kick.py` runs the bench at tt on the schematics at 6 and 3 pF against the conversion bench's codes with the ideal source, 869 and 467. Through the buffer it gives 868 and 467, with errors of -0.071 and -0.065 LSB. The 6 pF case is a listed miss, since 6 pF lies about 0.013 LSB above the ideal source's 868 to 869 transition, inside the kick error. It also runs the bench on stand-ins from `tests/cases/vbuf_kick/` that step `out` by 0.51 and -0.49 LSB and draw known currents (2.80 and 3.01 uA in all), and the bench gives those figures and the hand LSB of 1.28674 mV. A stand-in core that keeps every trial gives 1023 and one that drops every trial gives 0, and a garbled or missing stand-in stops the bench.
 
 ## Corner crossings
 
@@ -115,12 +115,12 @@ The dc, loop and kick benches were run once outside CI at the four crossings, wi
 
 | crossing | offset_mv, mean minus and plus 3 sigma of 40 samples | supply_ua | gain_db | unity_khz | phase_margin_deg | error_lsb | kick supply_ua |
 |---|---|---|---|---|---|---|---|
-| slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.06 to 5.94 | 1.507 | 76.7 | 118.4 | 74.3 | -0.164 | 2.107 |
-| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -3.93 to 6.07 | 1.519 | 73.6 | 138.4 | 63.9 | -0.483 | 2.248 |
-| slow with low R and C (ss, 1.62 V, -40 C) | -3.82 to 5.14 | 1.495 | 76.8 | 196.6 | 69.1 | -0.039 | 2.050 |
-| fast with high R and C (ff, 1.98 V, 85 C) | -4.00 to 5.99 | 1.519 | 74.7 | 116.4 | 71.0 | -0.305 | 2.584 |
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.06 to 5.94 | 1.507 | 76.7 | 117.6 | 74.7 | +0.072 | 2.107 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -3.93 to 6.07 | 1.519 | 73.6 | 138.0 | 64.1 | -0.327 | 2.253 |
+| slow with low R and C (ss, 1.62 V, -40 C) | -3.82 to 5.14 | 1.495 | 76.8 | 193.0 | 70.9 | +0.006 | 2.052 |
+| fast with high R and C (ff, 1.98 V, 85 C) | -4.00 to 5.99 | 1.519 | 74.7 | 116.4 | 71.1 | -0.284 | 2.583 |
 
-No crossing missed a row. The kick error is largest fast and hot at the low supply, -0.483 LSB, where the LSB is smallest (1.06 mV).
+No crossing missed a row. The kick error is largest fast and hot at the low supply, -0.327 LSB, where the LSB is smallest (1.06 mV).
 
 ## The load
 
@@ -128,14 +128,14 @@ No crossing missed a row. The kick error is largest fast and hot at the low supp
 
 | figure | what it is | tt | ss | ff |
 |---|---|---|---|---|
-| return_charge_fc | net charge over the first 2.5 us of the return (the MSB cleared 50 ns after s1 closes, the other bits 1 us later), less the steady current over that time | 21.9 | 161 | -118 |
-| sampling_current_na | steady current once the return has settled | -0.44 | -0.10 | -174 |
-| peak_delivered_ma | largest current out of the source over the same 2.5 us | 0.81 | 0.63 | 0.85 |
-| peak_sunk_ma | largest current into the source over the same 2.5 us | -0.17 | -0.066 | -0.29 |
-| capacitance_s1_closed_pf | charge of a 10 mV step over 1 us with s1 closed, less that of the microsecond before | 16.1 | 18.5 | 14.2 |
-| capacitance_s1_open_pf | the same with s1 open | 0.078 | 0.079 | 0.078 |
+| return_charge_fc | net charge over the first 2.5 us of the return (the MSB cleared 50 ns after s1 closes, the other bits 1 us later), less the steady current over that time | 24.8 | 160 | -122 |
+| sampling_current_na | steady current once the return has settled | -1.36 | 0.34 | -174.5 |
+| peak_delivered_ma | largest current out of the source over the same 2.5 us | 0.78 | 0.62 | 0.80 |
+| peak_sunk_ma | largest current into the source over the same 2.5 us | -0.17 | -0.069 | -0.29 |
+| capacitance_s1_closed_pf | charge of a 10 mV step over 1 us with s1 closed, less that of the microsecond before | 16.25 | 18.28 | 14.27 |
+| capacitance_s1_open_pf | the same with s1 open | 0.078 | 0.080 | 0.078 |
 
-These are from `make vcm-load` on the extracted core. The peaks are the two top plates' dipole through the two reset gates, which their own capacitance supplies, and the net charge is what the buffer must return. At ff the off devices push a steady 174 nA into `vcm` through the whole sampling phase, which the output stage must sink with margin. With s1 closed, `vcm` sees both top plates through the reset gates, 2 (31 + 31/32) Cu, which is 16.0, 18.1 and 14.1 pF for the extracted units of 250.97, 283.21 and 220.90 fF. `tests/test_vcm_load.py` compares the schematic's figure at tt, 15.36 pF, with the same sum of the kit's unit (15.33 pF). `make vcm-load` then measures the conductance of the core at rest on `vcm` with `benches/vcm_conductance.sp`, and `doc/vbuf_fc.md` gives those figures, from which the folded-cascode buffer was sized.
+These are from `make vcm-load` on the extracted core. The peaks are the two top plates' dipole through the two reset gates, which their own capacitance supplies, and the net charge is what the buffer must return. At ff the off devices push a steady 175 nA into `vcm` through the whole sampling phase, which the output stage must sink with margin. With s1 closed, `vcm` sees both top plates through the reset gates, 2 (31 + 31/32) Cu, which is 16.0, 18.1 and 14.1 pF for the extracted units of 250.97, 283.21 and 220.90 fF. `tests/test_vcm_load.py` compares the schematic's figure at tt, 15.37 pF, with the same sum of the kit's unit (15.33 pF). `make vcm-load` then measures the conductance of the core at rest on `vcm` with `benches/vcm_conductance.sp`, and `doc/vbuf_fc.md` gives those figures, from which the folded-cascode buffer was sized.
 
 ## Hand sizing
 
@@ -153,4 +153,4 @@ The plan's two-stage Miller op-amp in unity-gain feedback has an NMOS input pair
 | buffer supply | 1.3 uA | 2 x 50 nA, 1.1 uA and the 100 nA bias |
 | core and buffer at ff | 2.3 uA | with the core's 0.98 uA, against the 3 uA limit |
 
-The net return charge at ss, 161 fC, moves 18.5 pF by 8.7 mV. A loop with a unity-gain frequency of 110 kHz has a time constant of 1.45 us, so over the 5 us of sampling the error falls by e^-3.4 to 0.28 mV, 0.22 LSB at 6 pF and ss (1.28 mV), inside the kick row's 0.5 LSB. The 174 nA at ff is 16 percent of the second stage's current. The kick bench later showed that this linear estimate leaves out the spike that reaches `y` through Cc (step 2 of the sizing runs above).
+The net return charge at ss, 160 fC, moves 18.3 pF by 8.8 mV. A loop with a unity-gain frequency of 110 kHz has a time constant of 1.45 us, so over the 5 us of sampling the error falls by e^-3.4 to 0.29 mV, 0.23 LSB at 6 pF and ss (1.28 mV), inside the kick row's 0.5 LSB. The 175 nA at ff is 16 percent of the second stage's current. The kick bench later showed that this linear estimate leaves out the spike that reaches `y` through Cc (step 2 of the sizing runs above).

@@ -40,18 +40,18 @@ The folding strip gives `fx` and `fy` one centroid and puts the reference pair a
 
 ## The load
 
-`make vcm-load` measures what `vcm` must supply on the extracted core, with the ideal source (`doc/vbuf.md`, "The load"). It now also runs `benches/vcm_conductance.sp`, which holds `vcm` of a core at rest (bits, s2 and clock low) at 0.895 and 0.905 V with s1 high and with s1 low, and prints the change of the current delivered as a conductance. These figures are from `make vcm-load` on commit 30eadb0.
+`make vcm-load` measures what `vcm` must supply on the extracted core, with the ideal source (`doc/vbuf.md`, "The load"). It now also runs `benches/vcm_conductance.sp`, which holds `vcm` of a core at rest (bits, s2 and clock low) at 0.895 and 0.905 V with s1 high and with s1 low, and prints the change of the current delivered as a conductance. These figures are from `make vcm-load` on the core with Y's reset pfets standard.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| capacitance, s1 closed (pF) | 16.12 | 18.50 | 14.24 |
-| capacitance, s1 open (pF) | 0.078 | 0.079 | 0.078 |
-| conductance, s1 closed (nS) | 0.73 | 0.10 | 100.1 |
+| capacitance, s1 closed (pF) | 16.25 | 18.28 | 14.27 |
+| capacitance, s1 open (pF) | 0.078 | 0.080 | 0.078 |
+| conductance, s1 closed (nS) | 0.73 | 0.099 | 100.1 |
 | conductance, s1 open (nS) | 0.033 | 0.033 | 0.033 |
 | current at rest, s1 closed (nA, into the core) | -0.81 | 0.05 | -174.4 |
-| net return charge (fC) | 21.9 | 161 | -118 |
+| net return charge (fC) | 24.8 | 160 | -122 |
 
-With s1 open the conductance is the 33 pS of the bench's 1 TOhm shunts on the nodes, so the core's own is smaller. The 174 nA that the core pushes into `vcm` at ff at rest equals the sampling current of the transient bench (174.3 nA). `tests/test_vcm_load.py` compares the conductance at ff on the schematic with the real part of an AC admittance at 10 mHz, and the two agree to 0.1 percent.
+With s1 open the conductance is the 33 pS of the bench's 1 TOhm shunts on the nodes, so the core's own is smaller. The 174 nA that the core pushes into `vcm` at ff at rest equals the sampling current of the transient bench (174.5 nA). `tests/test_vcm_load.py` compares the conductance at ff on the schematic with the real part of an AC admittance at 10 mHz, and the two agree to 0.1 percent.
 
 ## Hand sizing
 
@@ -95,11 +95,11 @@ The loop and kick runs of steps 1 to 6 came before any layout, and step 6 met ev
 | figure | tt | ss | ff |
 |---|---|---|---|
 | gain_db | 113.2 | 113.9 | 110.5 |
-| unity_khz | 129.4 | 155.1 | 119.1 |
-| phase_margin_deg, s1 high | 81.3 | 90.1 | 73.9 |
-| phase_margin_deg, s1 low | 115.7 | 130.5 | 106.1 |
-| kick error_lsb | -0.117 | -0.237 | -0.188 |
-| kick supply_ua | 2.319 | 2.196 | 2.679 |
+| unity_khz | 129.4 | 151.3 | 119.1 |
+| phase_margin_deg, s1 high | 81.3 | 91.5 | 73.9 |
+| phase_margin_deg, s1 low | 115.8 | 130.5 | 106.1 |
+| kick error_lsb | -0.099 | -0.035 | -0.171 |
+| kick supply_ua | 2.315 | 2.196 | 2.679 |
 | kick code at 6 pF | 868 | 765 | 993 |
 
 The kick figures on the extracted buffer and core are in "Kick on the core" below.
@@ -140,8 +140,8 @@ The loop bench of `vbuf`, written for `vbuf_fc` into `build/benches/vbuf_fc/vbuf
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | gain_db | 113.1 | 113.8 | 110.5 | at least 60, own (`loop_gain_min`) and stretch |
-| unity_khz | 122.2 | 146.9 | 111.6 | |
-| phase_margin_deg, s1 high | 75.5 | 82.9 | 68.9 | at least 45, own, and 60, stretch |
+| unity_khz | 122.2 | 143.1 | 111.6 | |
+| phase_margin_deg, s1 high | 75.6 | 84.5 | 69.0 | at least 45, own, and 60, stretch |
 | phase_margin_deg, s1 low | 109.1 | 119.9 | 100.7 | |
 
 The fault `fc_compensation_removed` (`tests/faults/vbuf_fc_compensation_removed.patch`) drives the margin to -101.5 to -91.6 degrees, and `phase_margin_min` catches it.
@@ -157,7 +157,7 @@ The tests run the benches on the schematics at tt and check each figure another 
 | unity_khz | gm1 / (2 pi Cc), gm1 = 1.335 uS from the operating point | 134.0 | 129.4 | 30 percent |
 | supply_ua | 100 nA times the finger ratios of both mirrors, as in the hand sizing | 1.575 | 1.704 | 15 percent |
 
-The step of `vbuf_fc` does not overshoot at tt, since its margin there is about 80 degrees, so the overshoot route of `vbuf` has no damping to read. That case stays in `tests/test_vbuf_loop.py` as a listed miss, and the fit reads the damping above 1 as well. The fit gives `vbuf` 73.2 degrees against the probe's 72.4, and it finds the damping of planted second-order steps at 0.5 and 1.5 exactly. `tests/test_buffer_variant.py` holds each written deck to its `vbuf` deck, line for line but the renamed instances.
+The step of `vbuf_fc` does not overshoot at tt, since its margin there is about 80 degrees, so the overshoot route of `vbuf` has no damping to read. That case stays in `tests/test_vbuf_loop.py` as a listed miss, and the fit reads the damping above 1 as well. The fit gives `vbuf` 73.3 degrees against the probe's 72.4, and it finds the damping of planted second-order steps at 0.5 and 1.5 exactly. `tests/test_buffer_variant.py` holds each written deck to its `vbuf` deck, line for line but the renamed instances.
 
 ## Kick on the core
 
@@ -165,23 +165,23 @@ The kick bench of `vbuf` (`doc/vbuf.md`, "The buffer on the core"), written for 
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| error_lsb | -0.180 | -0.241 | -0.366 | within 0.5, stretch (`kick_settling`) |
-| supply_ua | 2.322 | 2.351 | 2.757 | at most 3, own (`front_supply`) |
+| error_lsb | -0.162 | -0.073 | -0.345 | within 0.5, stretch (`kick_settling`) |
+| supply_ua | 2.322 | 2.257 | 2.760 | at most 3, own (`front_supply`) |
 
-The extracted buffer leaves 0.004 to 0.18 LSB more error than its schematic (the final schematic above), most at ff. There the error rests on the resistor corner. The nulling resistor is the only resistor in the buffer and the core, and the extraction adds no wire resistance. The kick bench at ff (1.98 V, 85 C) with the R and C corners taken apart, from `signoff sim` on the extracted cells and the copy of the configuration that the crossings below use, gave these:
+The extracted buffer leaves 0.04 to 0.17 LSB more error than its schematic (the final schematic above), most at ff. There the error rests on the resistor corner. The nulling resistor is the only resistor in the buffer and the core, and the extraction adds no wire resistance. The kick bench at ff (1.98 V, 85 C) with the R and C corners taken apart, from `signoff sim` on the extracted cells and the copy of the configuration that the crossings below use, gave these:
 
 | R | C | code at 6 pF | error_lsb |
 |---|---|---|---|
-| low | low (the ff corner) | 943 | -0.366 |
-| low | high | 735 | -0.302 |
-| high | low | 943 | -0.174 |
-| high | high | 735 | -0.077 |
+| low | low (the ff corner) | 943 | -0.345 |
+| low | high | 735 | -0.285 |
+| high | low | 943 | -0.163 |
+| high | high | 735 | -0.065 |
 
-The high resistor takes 0.19 to 0.23 LSB off the error, and the high capacitor 0.06 to 0.10 LSB. The worst, -0.366 LSB, uses 73 percent of the stretch row.
+The high resistor takes 0.18 to 0.22 LSB off the error, and the high capacitor 0.06 to 0.10 LSB. The worst, -0.345 LSB, uses 69 percent of the stretch row.
 
 ### Second route
 
-`tests/test_vbuf_kick.py` runs the kick deck of each buffer at tt on the schematics at 6 and 3 pF, and holds its code to the conversion bench's with the ideal source. `vbuf_fc` gives 868 and 467, the ideal codes, with errors of -0.117 and -0.078 LSB. The bench's own arithmetic is tested on the stand-ins of `vbuf` (`doc/vbuf.md`), since the deck differs from `vbuf`'s only in the buffer's name.
+`tests/test_vbuf_kick.py` runs the kick deck of each buffer at tt on the schematics at 6 and 3 pF, and holds its code to the conversion bench's with the ideal source. The ideal codes are 869 and 467, and `vbuf_fc` gives 868 and 467, with errors of -0.099 and -0.068 LSB. The 6 pF case is a listed miss for both buffers, since 6 pF lies about 0.013 LSB above the ideal source's 868 to 869 transition, inside the kick error. The bench's own arithmetic is tested on the stand-ins of `vbuf` (`doc/vbuf.md`), since the deck differs from `vbuf`'s only in the buffer's name.
 
 ## Corner crossings
 
@@ -189,12 +189,12 @@ The dc, loop and kick benches were run once outside CI at the four crossings, wi
 
 | crossing | offset_mv, mean minus and plus 3 sigma of 40 samples | supply_ua | gain_db | unity_khz | phase_margin_deg | error_lsb | kick supply_ua |
 |---|---|---|---|---|---|---|---|
-| slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.94 to 5.17 | 1.698 | 112.1 | 96.1 | 79.7 | -0.088 | 2.297 |
-| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -4.91 to 5.15 | 1.712 | 110.3 | 111.5 | 68.7 | -0.158 | 2.446 |
-| slow with low R and C (ss, 1.62 V, -40 C) | -4.73 to 4.83 | 1.672 | 114.0 | 161.2 | 72.4 | -0.187 | 2.229 |
-| fast with high R and C (ff, 1.98 V, 85 C) | -5.32 to 5.62 | 1.729 | 110.3 | 95.3 | 77.9 | -0.077 | 2.794 |
+| slow and hot (ss, 1.62 V, 85 C, high R and C) | -4.94 to 5.17 | 1.698 | 112.1 | 95.5 | 80.0 | +0.117 | 2.297 |
+| fast, hot, low supply (ff, 1.62 V, 85 C, low R and C) | -4.91 to 5.15 | 1.712 | 110.3 | 111.2 | 68.8 | +0.019 | 2.442 |
+| slow with low R and C (ss, 1.62 V, -40 C) | -4.73 to 4.83 | 1.672 | 114.1 | 158.2 | 73.6 | -0.079 | 2.229 |
+| fast with high R and C (ff, 1.98 V, 85 C) | -5.32 to 5.62 | 1.729 | 110.3 | 95.3 | 77.9 | -0.065 | 2.793 |
 
-No crossing missed a row. The highest current is 2.794 uA, fast and hot at the high supply, 0.206 uA under `front_supply`.
+No crossing missed a row. The highest current is 2.793 uA, fast and hot at the high supply, 0.207 uA under `front_supply`.
 
 ## Which buffer the converter takes
 
@@ -203,10 +203,10 @@ By the plan's rule ("Release 0.4", "The converter"), the converter takes the buf
 | figure | vbuf tt | vbuf ss | vbuf ff | vbuf_fc tt | vbuf_fc ss | vbuf_fc ff |
 |---|---|---|---|---|---|---|
 | buffer and bias (uA) | 1.507 | 1.495 | 1.519 | 1.704 | 1.672 | 1.729 |
-| core, buffer and bias, `front_supply` (uA) | 2.125 | 2.175 | 2.550 | 2.322 | 2.351 | 2.757 |
+| core, buffer and bias, `front_supply` (uA) | 2.125 | 2.079 | 2.551 | 2.322 | 2.257 | 2.760 |
 | loop gain (dB) | 77.1 | 76.8 | 74.7 | 113.1 | 113.8 | 110.5 |
-| phase margin, s1 high (deg) | 69.6 | 78.8 | 63.0 | 75.5 | 82.9 | 68.9 |
-| kick error (LSB) | -0.092 | -0.189 | -0.248 | -0.180 | -0.241 | -0.366 |
+| phase margin, s1 high (deg) | 69.7 | 80.9 | 63.0 | 75.6 | 84.5 | 69.0 |
+| kick error (LSB) | -0.075 | -0.022 | -0.221 | -0.162 | -0.073 | -0.345 |
 
 The converter takes `vbuf`. With the core it draws 0.20 uA less at tt, 0.18 uA less at ss and 0.21 uA less at ff. `vbuf` also meets the stretch rows, with 74.7 dB of loop gain and 63.0 degrees of margin at its worst, so the folded cascode's 36 dB more gain buys no row. Both keep the offset within 5.5 mV at 3 sigma, against the row's 10 mV. At ff the converter's 3 uA row leaves the SAR logic 0.45 uA beside `vbuf` and the core, against 0.24 uA beside `vbuf_fc`, and the design review's finding V3 puts thirty flip-flops clocked without gating at 0.62 uA. `vbuf` is also half the area, and its kick error is smaller at every corner.
 
