@@ -110,21 +110,21 @@ The corners and the specification rows are the locked files `signoff/*.limits.to
 
 The comparator and the core take most of CI's time. `signoff run signoff/cdc.toml` runs the comparator's bench 43 times, the double-width fault's two entries 43 times more, and the core's settle bench again for the bit-7 fault and for the half-width switches. `make test` runs the tests on one worker a core, each test file on one worker, so `tests/test_carry.py` and `tests/test_carry_residue.py`, about 5 minutes each, set its floor on 8 cores.
 
-The run of `.ci/run` on a clean clone of commit d06bf7a, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 48.8 minutes, while other jobs ran on the machine's other six cores. It declares all seven configurations. Of release 0.4 `vbuf_fc` and the logic cells are built, and the other three configurations end OPEN in seconds. Each step's share of that run is in this table, `make test` from pytest's own time and the sign-off runs from the times of the checks in their reports.
+The run of `.ci/run` on a clean clone of commit 7cb9add, held to 2 cores with `taskset -c 0,1` and with an empty HOME, took 49.6 minutes, while other jobs ran on the machine's other six cores. It declares all seven configurations. Of release 0.4 `vbuf_fc` and the logic cells are built, and the other three configurations end OPEN in seconds. Each step's share of that run is in this table, `make test` from pytest's own time and the sign-off runs from the times of the checks in their reports.
 
 | step | time on 2 cores |
 |---|---|
-| `make test`, pytest alone, 630 passed and 3 listed misses | 1025 s |
-| `signoff run signoff/primitives.toml` | 73 s |
-| `signoff run signoff/cdc.toml` | 1218 s (spec check 481 s, faults check 691 s) |
-| `signoff run signoff/vbuf.toml` | 147 s |
-| `signoff run signoff/vbuf_fc.toml` | 232 s (spec check 169 s with the kick bench, faults check 39 s) |
-| `signoff run signoff/sar_logic.toml` | 23 s (spec check 12 s) |
+| `make test`, pytest alone, 655 passed and 5 listed misses | 981 s |
+| `signoff run signoff/primitives.toml` | 80 s |
+| `signoff run signoff/cdc.toml` | 1311 s (spec check 582 s with the small_sensor bench, faults check 672 s) |
+| `signoff run signoff/vbuf.toml` | 173 s |
+| `signoff run signoff/vbuf_fc.toml` | 204 s (spec check 145 s with the kick bench, faults check 34 s) |
+| `signoff run signoff/sar_logic.toml` | 25 s (spec check 14 s) |
 | `signoff run signoff/primitives_sg13g2.toml` | 10 s |
-| `signoff run signoff/views.toml` | 318 s (spec check 106 s, faults check 178 s) |
+| `signoff run signoff/views.toml` | 331 s (spec check 123 s, faults check 180 s) |
 | `signoff run signoff/converter.toml` | under 1 s |
 
-The run of commit 1083bf8, which put `vbuf_fc`'s kick bench on the extracted core, took 43.6 minutes in the same way, and that of commit 3f77913, before it, 43.0 minutes with `make test` at 893 s. The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. The run of commit 37ae16b, before release 0.4 was declared, took 28.7 minutes on 2 cores with 548 tests, and its steps were not timed. Earlier 2-core runs timed `make test` at 563 s (commit 8891a6d) and the cdc faults check at 570 s (commit 81cd18c). The half-width switch fault of commit d32027a added one settle run a corner to the faults check and one test to `make test`, which did not account for the 288 s that `make test` grew then, and the cause was not traced. The 172 s that `make test` grew from commit 1083bf8 (853 s) to d06bf7a is more than the logic's new test files take on their own, 23 s on one core with the clock gate's tests of the next commit, and the other jobs on the machine may account for the rest, which was not traced. Release 0.4's benches on the extracted logic and converter will add to this time, which must stay under 60 minutes on 2 cores, so the logic's benches keep their cases in one run a corner (the design review, V4).
+The same run of commit d06bf7a, before the small_sensor bench, took 48.8 minutes, with `make test` at 1025 s and the cdc run at 1218 s (spec check 481 s). The run of commit 1083bf8, which put `vbuf_fc`'s kick bench on the extracted core, took 43.6 minutes in the same way, and that of commit 3f77913, before it, 43.0 minutes with `make test` at 893 s. The same run of commit d32027a, before `vbuf_fc` was drawn, took 39.7 minutes. The run of commit 37ae16b, before release 0.4 was declared, took 28.7 minutes on 2 cores with 548 tests, and its steps were not timed. Earlier 2-core runs timed `make test` at 563 s (commit 8891a6d) and the cdc faults check at 570 s (commit 81cd18c). The half-width switch fault of commit d32027a added one settle run a corner to the faults check and one test to `make test`, which did not account for the 288 s that `make test` grew then, and the cause was not traced. The 172 s that `make test` grew from commit 1083bf8 (853 s) to d06bf7a is more than the logic's new test files take on their own, 23 s on one core with the clock gate's tests of the next commit, and the other jobs on the machine may account for the rest, which was not traced. Release 0.4's benches on the extracted logic and converter will add to this time, which must stay under 60 minutes on 2 cores, so the logic's benches keep their cases in one run a corner (the design review, V4).
 
 ## Tests
 
